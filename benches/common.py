@@ -1,0 +1,75 @@
+"""Pieces shared by the post scripts of the core benches."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from scripts import phase_count, rawfile  # noqa: E402
+from scripts.frequency import frequency  # noqa: E402
+
+GATE_LIMIT_MV = 2.0
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def folder():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise PostError("SIGNOFF_DIR is not set; this script runs after a deck under signoff") from None
+
+
+def printed(name, where=None):
+    """A figure that the deck printed as 'name = value' in run.log."""
+    text = ((where or folder()) / "run.log").read_text(errors="replace")
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise PostError(f"the deck printed no {name}")
+    return float(found[-1])
+
+
+def check_gates():
+    """Gate minus vcm before the stimulus; a bench whose bias has not settled measures nothing."""
+    for side in ("p", "n"):
+        offset = printed(f"gate_offset_{side}_mv")
+        if not abs(offset) <= GATE_LIMIT_MV:
+            raise PostError(f"gate minus vcm is {offset:.3f} mV on the {side} side before the stimulus, above {GATE_LIMIT_MV} mV")
+
+
+def waveforms(name):
+    path = folder() / name
+    if not path.exists():
+        raise PostError(f"the deck wrote no {name}")
+    return rawfile.read(path)
+
+
+def ring_frequencies(vectors, start, stop):
+    """Frequency of each ring between start and stop, from its first differential pair."""
+    time = vectors["time"]
+    return tuple(frequency(time, vectors[f"v({ring}p0)"] - vectors[f"v({ring}n0)"], start, stop, level=0.0)
+                 for ring in ("p", "n"))
+
+
+def segments(start, length, count, settle):
+    """Measurement windows of a stepped input: each step settles, then is measured to its end."""
+    return [(start + index * length + settle, start + (index + 1) * length) for index in range(count)]
+
+
+def pin_difference(vectors, start, stop):
+    time = vectors["time"]
+    window = (time >= start) & (time <= stop)
+    return float(np.mean(vectors["v(inp)"][window] - vectors["v(inn)"][window]))
+
+
+def run(main):
+    try:
+        main()
+    except (PostError, phase_count.PhaseError, rawfile.RawError, ValueError) as error:
+        print(f"post failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,22 @@
+* startup: supply ramp with rst_n low, then both rings and the extension's reset state
+.param release=3u
+.include ../spice/core.spice
+.include ../spice/readout.spice
+.include fixture_core.spice
+
+vmems_p mems_p 0 0
+vmems_n mems_n 0 0
+
+* The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
+.options klu gmin=1e-15 interp
+.tran 0.2n 5u
+.meas tran gate_offset_p_mv find par('(v(inp)-v(xcore.xbias.vcm))*1000') at=2.99u
+.meas tran gate_offset_n_mv find par('(v(inn)-v(xcore.xbias.vcm))*1000') at=2.99u
+.meas tran ext_p_in_reset find v(ext_p) at=2.9u
+.meas tran ext_n_in_reset find v(ext_n) at=2.9u
+.control
+set filetype=binary
+run
+write startup.raw v(pp0) v(pn0) v(np0) v(nn0) v(ext_p) v(ext_n) v(vdd)
+.endc
+.end

@@ -1,0 +1,23 @@
+#!/usr/bin/env python3
+"""Rings running after the supply ramp and reset, and the extension cleared by reset."""
+import common
+
+RELEASE = 3e-6
+RUNNING_HZ = 1e6
+
+
+def main():
+    common.check_gates()
+    supply = common.printed("ext_p_in_reset"), common.printed("ext_n_in_reset")
+    vectors = common.waveforms("startup.raw")
+    vdd = float(vectors["v(vdd)"][-1])
+    cleared = all(level < 0.1 * vdd for level in supply)
+    rings = common.ring_frequencies(vectors, RELEASE + 0.5e-6, RELEASE + 2e-6)
+    for ring, value in zip("pn", rings):
+        print(f"ring_{ring}_mhz = {value / 1e6:.4f}")
+    print(f"extension_cleared = {int(cleared)}")
+    print(f"rings_running = {sum(value > RUNNING_HZ for value in rings) if cleared else 0}")
+
+
+if __name__ == "__main__":
+    common.run(main)

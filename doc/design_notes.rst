@@ -1,0 +1,101 @@
+Design notes
+============
+
+Failures met while the first cut was designed, each with its cause and the fix. Figures come from
+schematic simulations in ngspice at the corner named.
+
+Transconductor and bias
+-----------------------
+
+vcm near 0 V at the slow corner
+   The standard pfet's threshold is about 1.1 V at ss, -20 C, which left the replica and the input
+   pair no gate headroom. The input units and the replica are pfet_01v8_lvt.
+
+Offset on the gates at ff, 85 C
+   An off switch or pseudo-resistor whose junction is reverse biased leaks about 0.3 pA at the fast
+   corner, tens of mV across 1e11 Ohm. Every device that touches a gate now sits in a well (or an
+   isolated pwell) tied to vcm, so its junctions see no bias.
+
+LVT pseudo-resistor too leaky
+   An LVT pseudo-resistor measured 7e8 Ohm at the fast corner from channel leakage. The
+   pseudo-resistors are standard-threshold pfets.
+
+Pseudo-resistance short of 3e11 Ohm at ff, 85 C
+   One minimum diffusion at zero bias is already about 1.5e11 Ohm in the kit's model at 85 C, and
+   each gate carries two of them. The bias reaches 8.3e10 Ohm at the fast corner. This is open; the
+   high-ohmic bias noise it implies is an input of the model, not a row of its own.
+
+Slow settling under reset at the slow corner
+   vcm is only 0.45 V at ss, -20 C, so a pfet reset switch is subthreshold there, and the 4 uA
+   replica cannot discharge gates that start high. The switches are now nfet_01v8_lvt in a pwell
+   on vcm, driven by an active-high copy of the reset, and a pull-down on vcm that acts only while
+   rst_n is low and vcm sits more than 40 mV above its rest. Settling now takes 1.0 to 2.0 us from
+   the start of a 1 us supply ramp.
+
+Step on the gates at reset release
+   The switches' channel charge gave a 1 to 2 mV common-mode step at release at the fast corner,
+   against the benches' 2 mV gate check. A dummy nfet of 1.5 switch widths on the opposite phase
+   cancels it to about 0.1 mV. The vcm sense load also stays on after release, because switching
+   it off kicked vcm by 8 mV through the sense pfet's gate.
+
+Decoupling capacitor slows vcm
+   With 300 um2 of MOS capacitance on vcm, vcm was still drifting 0.7 mV after release at tt. The
+   inputs already hold 3.9 pF, so the decoupling is 30 um2 (about 0.3 pF).
+
+Ring, level shifter and encoder
+-------------------------------
+
+Ring at 92 MHz
+   A first ring of L = 0.5 um devices switched far too little charge. The stage devices are now
+   L = 1.4 um, 22 um (nfet) and 44 um (pfet), which gives 6.0 MHz at 40 uA with the top node near
+   0.58 V at tt.
+
+Level shifter stuck at the fast corner
+   At ff, 85 C the ring top is only 0.44 V. The LVT input gave 0.9 uA/um against 17 uA from a plain
+   pfet load, so the latch never flipped. The inputs are 8 um wide and each pull-up is capped by a
+   long limiter pfet with its gate at vss.
+
+Slow level-shifter fall
+   Long latch pfets (L = 6 um) loaded the opposite node and gave fall delays of 21 to 45 ns. The
+   latch pfets are minimum size and the limiter is a separate device.
+
+Level-shifter delay of one to two ring steps
+   The ring's rising edge is slow, the differential crossing falls at about a third of the swing,
+   and the LVT threshold sits near two thirds of it at the slow corner. The delay is 10 to 16 ns
+   against a ring step of 9 to 10 ns at tt and slow. It is the same in every stage, so the Gray
+   order holds and the readout sees a fixed lag. This is open.
+
+Clock generator and sampler
+---------------------------
+
+IDAC bias headroom at 1.5 V
+   The bp diode sat at 0.2 V at ss, 1.5 V, code 31 with standard-threshold pfets. The bp diode and
+   the starving pfets are LVT, 4 um wide.
+
+tau above T/8 at code 0
+   Too much gate load per stage gave 45 ns. The starving devices are larger and the slow
+   inverter's length is 1.8 um, which gives 31 to 34 ns at code 0.
+
+Unequal rise and fall delay
+   Each edge of a buffer went through nfet ramps only on one edge and pfet ramps only on the other,
+   so rise and fall differed by 28%. Two inverters follow each starved stage, so every edge passes
+   one nfet and one pfet ramp.
+
+Slow setup for a falling d
+   Minimum series pfets in the sampler's first stage. They are 0.84 um wide.
+
+Build and benches
+-----------------
+
+Wrong port list of delay_line
+   xschem took the port order of the top cell from a symbol of the same name in its own device
+   library. The project's symbol folder now comes first on the library path.
+
+Bus ports as one comma list
+   xschem writes the top cell's bus pins on the commented .subckt line as one comma-separated
+   word. The Makefile splits them into separate ports.
+
+Decoder seeded from the reset value
+   The first ring decoder seeded its state from the input register's reset value, one edge before
+   the first real sample arrived, and every later count was off. The decoder now waits for a valid
+   flag from the input register.

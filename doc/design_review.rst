@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked
+concrete cases through it by hand (edge timing, headroom, budgets, logic sequences) and reported
+only faults they could show. A second reading of the plan added four cases (R2-1 to R2-4). Each
+finding below names the test or run that covers it; "open" means the covering part is not built
+yet and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - An eight-stage differential ring has 16 states per cycle, not 32. An 11-XOR fold to five
+       Gray bits gives constant bits, and the decoder reads 0 or 16 steps per edge where the
+       truth is 3.9.
+     - serious
+     - Four XOR2 fold one output of each stage, in ring order, into g[3:0]; a toggle flip-flop
+       on g3 is the extension. Five bits per ring are sampled.
+     - ``channel`` bench, rows function_typical and code_agreement
+   * - DR-2
+     - Edges per period are eight for any buffer delay, so an edge count cannot select the
+       delay-line code. Two codes faster than code 0 lands near a pulse collision.
+     - serious
+     - The logic samples tap d8 at the falling mclk edge (late flag). The search bisects for the
+       slowest code with no late flag and no edge error, steps two codes faster and checks it.
+     - ``channel`` bench prints the search, the chosen code, tau and the shortest clk_ss pulse
+   * - DR-3
+     - One test frame bit per mclk cannot report per-period counts, and a search through
+       test_sdo costs about 170 periods per code.
+     - serious
+     - Sticky flags and step sums over 64-period windows, shifted out during the next window.
+       The CI search reads the same counters directly, eight periods per code.
+     - ``channel`` bench search log; the frame case of the logic bench (open)
+   * - DR-4
+     - A sample-by-sample comparison of dout sums 16 rounding errors, 0.8% of full scale, above
+       the 0.5% limit even for a perfect model.
+     - serious
+     - Model and transistors are compared as means over 16 outputs on the ramp.
+     - model_agreement (open, the model is not built yet)
+   * - DR-5
+     - After a supply ramp the gates sit where charge sharing left them; the pseudo-resistors need
+       seconds to move them, and every bench reads a wrong operating point.
+     - serious
+     - A MOS switch across each pseudo-resistor is on while rst_n is low. Every bench holds reset
+       through the ramp and checks gate minus vcm (2 mV at most) before its stimulus.
+     - ``startup`` bench and the gate check of every transient bench
+   * - DR-6
+     - A decoder that stores the raw ext of a sample taken inside the flip-flop's switching
+       window is a whole cycle off at the next sample.
+     - serious
+     - The decoder keeps the resolved position (b and resolved parity) as its state.
+     - ``channel`` bench (code_agreement); directed case of the logic bench (open)
+   * - DR-7
+     - The channel run exceeds the 30-minute default time-out of a command bench.
+     - serious
+     - The channel bench sets ``minutes``, bisects the code search, uses KLU and saves only the
+       ring outputs, clk_ss and the inputs. Its CPU time is printed and recorded.
+     - ``channel`` bench figure cpu_seconds, README
+   * - DR-8
+     - The HD3 budget rested on deep weak inversion, with 0 to 2 dB of margin at the fast corner.
+     - serious
+     - Input pair in moderate inversion; HD3 budgeted at the fast corner with the ring's
+       curvature measured.
+     - ``curve`` bench, row hd3 at every corner
+   * - minor
+     - Polarity of D against the input.
+     - minor
+     - D = A_n - A_p rises with inp - inn; the mismatch bench uses f_n - f_p.
+     - ``mismatch`` bench, row mismatch_monotonic
+   * - minor
+     - An x on a d_cosim clock bridge counts as a second posedge.
+     - minor
+     - Clock and reset bridges have in_low equal to in_high; port vectors stay within 32 bits.
+     - ``channel`` bench
+   * - minor
+     - First sample after reset.
+     - minor
+     - It seeds the decoder and adds nothing.
+     - ``channel`` bench; reset case of the logic bench (open)
+   * - minor
+     - Headroom of the input pfet at 1.5 V, ss, -20 C.
+     - minor
+     - Stack sized for 0.1 V margin at 62 uA.
+     - ``curve`` bench prints the margin at every corner
+   * - minor
+     - High-ohmic bias noise.
+     - minor
+     - Pseudo-resistors of at least 3e11 Ohm at ff, 85 C.
+     - the model's noise input (open)
+   * - minor
+     - ngspice's gmin rivals the pseudo-resistors.
+     - minor
+     - gmin is 1e-15 in every transient bench.
+     - gate check of every transient bench
+   * - minor
+     - Narrow degeneration strips would use half the Kvco matching budget.
+     - minor
+     - res_high_po at 1.41 um width or more.
+     - row mismatch_kvco
+   * - minor
+     - Replica bias current.
+     - minor
+     - 4 uA into the replica from its half of the reference through a x4 mirror.
+     - ``power`` bench, ring rest frequency printed by ``curve``
+   * - minor
+     - Clock buffer power.
+     - minor
+     - Budget of 265 uW including about 10 uW for the buffer.
+     - row power
+   * - minor
+     - Clock crossings in the SDC.
+     - minor
+     - clk_ss and mclk asynchronous; the frame marker and output register crossings carry
+       exceptions with reasons; no logic uses the falling clk_ss edge.
+     - flow slack rows (open)
+   * - minor
+     - Extraction renumbers devices, so noise terms can be lost.
+     - minor
+     - The noise script finds the transconductor's pfet and resistor terms and fails when it finds
+       none.
+     - ``noise`` bench, script test (open for the extracted core)
+   * - minor
+     - A placement-only centroid break is invisible to LVS and C-only extraction.
+     - minor
+     - The planted layout fault crosses a finger connection instead.
+     - layout fault (open)
+   * - minor
+     - Ring phase noise cannot come from .noise of a ring that does not oscillate.
+     - minor
+     - See R2-2.
+     - the model (open)
+   * - R2-1
+     - One clk_ss buffer drives the samplers directly and the logic through a synthesised tree.
+       At the fast corner a sampler output can change before a logic flip-flop sees the same
+       edge, so bits of two samples mix in one Gray word. The RTL bench has no clock-tree delay.
+     - serious
+     - The flow's SDC constrains the sampler outputs against the clk_ss root with minimum and
+       maximum input delays from the sampler's simulated clock-to-output times, so the flow
+       repairs hold.
+     - flow_hold_slack (open, the flow is not built yet)
+   * - R2-2
+     - Ring noise taken from a seeded transient is numerical only, because ngspice's devices are
+       silent in transient. Ring flicker noise, which moves the frequency in band, is left out
+       and the SNDR reads high.
+     - serious
+     - The model takes ring thermal and flicker noise from .noise on the ring devices at several
+       bias points, turned into frequency noise with simulated sensitivities, and labels it an
+       estimate.
+     - row sndr (open, the model is not built yet)
+   * - R2-3
+     - Stepping the nine DC points with alterparam and reset can redraw the mismatch at each
+       point, and a slope through nine independent draws hides most of the Kvco spread.
+     - serious
+     - The mismatch bench steps its input with a piecewise-linear source in one transient,
+       without reset, so each sample is one circuit over its whole curve.
+     - ``mismatch`` bench
+   * - R2-4
+     - A code chosen once by the tester is never run at another supply or temperature. A
+       current-starved delay grows with vdd at fixed current, and a code chosen at 1.5 V can
+       reach a pulse collision at 1.83 V.
+     - serious
+     - The code is chosen at 1.8 V and 27 C. At each process corner that code is kept and the
+       clock generator runs at the supply and temperature extremes, requiring eight edges per
+       period and a minimum clk_ss pulse width.
+     - ``code_hold`` bench

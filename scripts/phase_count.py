@@ -1,0 +1,75 @@
+"""Ring phase from differential zero crossings, and its comparison with the decoded counts."""
+import numpy as np
+
+
+class PhaseError(ValueError):
+    pass
+
+
+def crossings(time, signal, hysteresis):
+    """Times at which signal passes zero, each counted once it has moved past +-hysteresis.
+
+    The time is interpolated at the zero itself; a wobble inside the band counts nothing.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.size != signal.size or time.size < 2:
+        raise PhaseError("time and signal must be equal and longer than one point")
+    if not np.all(np.isfinite(signal)):
+        raise PhaseError("signal holds a non-finite value")
+    found, state, last_zero = [], 0, None
+    for index in range(1, time.size):
+        a, b = signal[index - 1], signal[index]
+        if (a <= 0 < b or a >= 0 > b) and b != a:
+            last_zero = time[index - 1] + (time[index] - time[index - 1]) * (-a) / (b - a)
+        if b > hysteresis and state <= 0:
+            if state < 0 and last_zero is not None:
+                found.append(last_zero)
+            state = 1
+        elif b < -hysteresis and state >= 0:
+            if state > 0 and last_zero is not None:
+                found.append(last_zero)
+            state = -1
+    return np.array(found)
+
+
+def step_times(time, pairs, hysteresis=0.05):
+    """Sorted crossing times of every differential pair of one ring; each is one ring step."""
+    if not pairs:
+        raise PhaseError("no ring outputs given")
+    every = [crossings(time, np.asarray(p) - np.asarray(n), hysteresis) for p, n in pairs]
+    return np.sort(np.concatenate(every))
+
+
+def count_at(steps, instants):
+    """Number of ring steps strictly before each instant."""
+    return np.searchsorted(np.asarray(steps), np.asarray(instants), side="left")
+
+
+def rising_edges(time, signal, threshold):
+    """Interpolated times at which signal rises through threshold."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    below = signal[:-1] < threshold
+    above = signal[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    a, b = signal[index], signal[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (threshold - a) / (b - a)
+
+
+def compare(decoded_advance, true_counts):
+    """Largest decoded-minus-true error in steps (about its median) and the ring cycles lost.
+
+    decoded_advance[k] is the logic's advance for sample k and true_counts[k] the ring's step
+    count at the instant of that sample. Cycle slips show as jumps of 16 in the error; each
+    jump counts as the whole cycles it holds.
+    """
+    advance = np.asarray(decoded_advance, float)
+    counts = np.asarray(true_counts, float)
+    if advance.size != counts.size or advance.size < 2:
+        raise PhaseError(f"{advance.size} decoded samples against {counts.size} true counts")
+    decoded = np.cumsum(advance) - advance[0]
+    true = counts - counts[0]
+    error = decoded - true
+    offset = np.median(error)
+    largest = float(np.max(np.abs(error - offset)))
+    slips = int(np.sum(np.rint(np.abs(np.diff(error)) / 16.0)))
+    return largest, slips

@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from scripts import phase_count
+from scripts.frequency import frequency
+
+
+def ring(frequency_hz, stop=2e-6, points=200001):
+    """Eight differential pairs of an ideal ring, stage k delayed by k/16 of a cycle."""
+    time = np.linspace(0, stop, points)
+    pairs = []
+    for stage in range(8):
+        p = np.sin(2 * np.pi * frequency_hz * time - np.pi * stage / 8)
+        pairs.append((0.9 * p, -0.9 * p))
+    return time, pairs
+
+
+def test_sixteen_steps_per_cycle():
+    time, pairs = ring(6e6)
+    steps = phase_count.step_times(time, pairs)
+    assert len(steps) == pytest.approx(16 * 6e6 * 2e-6, abs=2)
+
+
+def test_count_at_known_instants():
+    steps = np.array([1.0, 2.0, 3.0])
+    assert list(phase_count.count_at(steps, [0.5, 2.0, 2.5, 9.0])) == [0, 1, 2, 3]
+
+
+def test_wobble_inside_band_counts_nothing():
+    time = np.linspace(0, 1, 11)
+    signal = np.array([-1, -1, 0.01, -0.01, 0.02, -0.02, 1, 1, 1, -1, -1])
+    assert len(phase_count.crossings(time, signal, 0.05)) == 2
+
+
+def test_compare_exact_and_slip():
+    counts = np.arange(0, 400, 4)
+    advance = np.diff(counts, prepend=0)
+    assert phase_count.compare(advance, counts) == (0.0, 0)
+    slipped = advance.copy()
+    slipped[80] -= 16
+    largest, slips = phase_count.compare(slipped, counts)
+    assert slips == 1 and largest == 16
+
+
+def test_compare_sign_of_error_does_not_matter():
+    counts = np.arange(0, 400, 4)
+    advance = np.diff(counts, prepend=0)
+    low, high = advance.copy(), advance.copy()
+    low[60] -= 2
+    high[60] += 2
+    high[61] -= 2
+    assert phase_count.compare(low, counts)[0] == 2
+    assert phase_count.compare(high, counts)[0] == 2
+
+
+def test_compare_refuses_unequal_lengths():
+    with pytest.raises(phase_count.PhaseError):
+        phase_count.compare([1, 2, 3], [1, 2])
+
+
+def test_crossings_refuse_garbled_signal():
+    with pytest.raises(phase_count.PhaseError):
+        phase_count.crossings([0, 1, 2], [0, np.nan, 1], 0.1)
+
+
+def test_rising_edges():
+    time = np.linspace(0, 1e-6, 10001)
+    clock = np.where(np.sin(2 * np.pi * 5e6 * time) > 0, 1.8, 0.0)
+    edges = phase_count.rising_edges(time, clock, 0.9)
+    assert len(edges) == 5
+    assert np.diff(edges) == pytest.approx(200e-9, rel=1e-3)
+
+
+def test_frequency_of_sine():
+    time, pairs = ring(6e6)
+    assert frequency(time, pairs[0][0], 0.2e-6, 1.8e-6) == pytest.approx(6e6, rel=1e-3)
+    assert frequency(time, pairs[0][0], 0.2e-6, 1.8e-6) != pytest.approx(3e6, rel=0.1)
+
+
+def test_frequency_of_flat_signal_is_zero():
+    time = np.linspace(0, 1e-6, 1001)
+    assert frequency(time, np.full(time.size, 0.7), 0, 1e-6) == 0.0
+
+
+def test_frequency_refuses_empty_window():
+    time, pairs = ring(6e6)
+    with pytest.raises(phase_count.PhaseError):
+        frequency(time, pairs[0][0], 5e-6, 6e-6)
