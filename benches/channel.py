@@ -16,7 +16,7 @@ from scripts import phase_count, rawfile  # noqa: E402
 PERIOD = 1 / 3.072e6
 FULL_SCALE = 0.25            # peak differential at the pins
 MEMS_FARAD = 1e-12           # bench model of each MEMS half
-INPUT_DIVIDER = 2.0          # MEMS source over pin amplitude, from the input capacitance
+INPUT_DIVIDER = 1.54         # MEMS source over pin amplitude, from the curve bench's pin span
 RELEASE = 3e-6               # rst_n rises here; supply ramp and bias settling come first
 PERIODS = int(os.environ.get("CHANNEL_PERIODS", "100"))
 SEARCH_PERIODS = 8
@@ -35,15 +35,15 @@ def corner():
         raise BenchError(f"{missing} is not set; this bench runs under signoff") from None
 
 
-def sources(vdd, code, release):
+def sources(vdd, code, release, reference=2e-6):
     """Supply, reference current, clock, reset and code pins, each through a real source impedance."""
     bits = [(code >> bit) & 1 for bit in range(CODE_BITS - 1, -1, -1)]
     lines = [
         f"vsupply vdd_source 0 pwl(0 0 1u {vdd})",
         "rsupply vdd_source vdd 1",
         "cdecouple vdd 0 1n",
-        # 2 uA from the readout chip's bias block, a source of 100 MOhm, ramped with the supply
-        "ibias 0 ibias pwl(0 0 1u 2u)",
+        # the readout chip's bias block, a source of 100 MOhm, ramped with the supply
+        f"ibias 0 ibias pwl(0 0 1u {reference:.3e})",
         "rbias ibias 0 100meg",
         f"vmclk mclk_source 0 pulse(0 {vdd} 1.2u 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})",
         "rmclk mclk_source mclk 200",
@@ -82,7 +82,10 @@ def compile_logic(folder):
 
 def run_deck(folder, name, body, header, netlist, minutes):
     deck = folder / f"{name}.sp"
-    text = [f"* {name}", f".include {header}", f".include {netlist}",
+    # The hand-written levels place kit cells of their own (the dummy loads), which the cells'
+    # netlist does not carry; ngspice keeps the first definition of the others.
+    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = [f"* {name}", f".include {header}", f".include {netlist}", f".include {kit_cells}",
             *[f".include {ROOT}/spice/{name}.spice" for name in ("core", "readout", "clock", "channel")],
             *body, ".end", ""]
     deck.write_text("\n".join(text))
@@ -92,7 +95,8 @@ def run_deck(folder, name, body, header, netlist, minutes):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               timeout=minutes * 60)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+    # Icarus reports what it can't compile as SORRY and then runs nothing, so that fails too.
+    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR|SORRY)\b|Timestep too small|simulation\(s\) aborted", text):
         raise BenchError(f"ngspice failed in {name}; see {log}")
     return text
 
@@ -121,7 +125,8 @@ def read_log(folder):
 def code_passes(folder, conditions, code):
     """Eight master periods of the clock generator at one code; the logic's late flag and edge counts decide."""
     stop = 1.2e-6 + SEARCH_PERIODS * PERIOD
-    body = sources(conditions["vdd"], code, 1e-6) + logic(conditions["vdd"], " ".join(["vss"] * 10)) + [
+    # Without cm_bias beside it, the IDAC gets its half of the 2 uA reference alone.
+    body = sources(conditions["vdd"], code, 1e-6, reference=1e-6) + logic(conditions["vdd"], " ".join(["vss"] * 10)) + [
         "vss vss 0 0",
         "xclock vdd ibias mclk code4 code3 code2 code1 code0 clk_ss d8 vss clock",
         "* ten sampler clock inputs",
@@ -129,14 +134,16 @@ def code_passes(folder, conditions, code):
         *[f"cload_q{k} load_q{k} 0 10f" for k in range(10)],
         ".options klu",
         ".save v(clk_ss) v(d8) v(mclk)",
-        f".tran 0.1n {stop:.4e}",
-        ".control", "set filetype=binary", "run", f"write search{code}.raw v(clk_ss) v(mclk)", "quit", ".endc",
+        f".tran 1n {stop:.4e}",
+        ".control", "set filetype=binary", "run", f"write search{code}.raw v(clk_ss) v(mclk) v(d8)", "quit", ".endc",
     ]
     run_deck(folder, f"search{code}", body, conditions["header"], conditions["netlist"], 10)
     log = read_log(folder)
+    (folder / "cosim.log").rename(folder / f"search{code}.cosim.log")
+    # The first three frames still hold the logic's reset and the first partial period.
     frames = log[log[:, 4] == 1]
-    settled = frames[2:]
-    if len(settled) < SEARCH_PERIODS - 3:
+    settled = frames[3:]
+    if len(settled) < SEARCH_PERIODS - 4:
         return False, log
     late = np.any(settled[:, 5] != 0)
     edges_ok = np.all(settled[:, 6] == 8)
@@ -214,23 +221,27 @@ def channel(folder, conditions, code):
         "+ wp4 wp3 wp2 wp1 wp0 wn4 wn3 wn2 wn1 wn0 vss channel",
         *[f"cload_w{ring}{k} w{ring}{k} 0 10f" for ring in "pn" for k in range(5)],
         # The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
-        ".options klu gmin=1e-15 interp",
+        # This run checks counting, not linearity, so a looser reltol buys a 2.7x shorter run.
+        ".options klu gmin=1e-15 reltol=5e-3",
         f".save v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
-        f".tran 0.25n {stop:.6e}",
-        f".meas tran gate_offset_p_mv find par('(v(inp)-v(xchannel.xcore.xbias.vcm))*1000') at={start - 10e-9:.6e}",
-        f".meas tran gate_offset_n_mv find par('(v(inn)-v(xchannel.xcore.xbias.vcm))*1000') at={start - 10e-9:.6e}",
+        f".tran 2n {stop:.6e}",
+        # .save keeps par() nodes out, so the gate offsets are taken from plain node voltages
+        *[f".meas tran {name} find v({node}) at={start - 10e-9:.6e}"
+          for name, node in (("gate_p", "inp"), ("gate_n", "inn"), ("vcm", "xchannel.xcore.xbias.vcm"))],
         ".control", "set filetype=binary", "run",
         f"write channel.raw v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
         "quit", ".endc",
     ]
     text = run_deck(folder, "channel", body, conditions["header"], conditions["netlist"], int(os.environ.get("CHANNEL_MINUTES", "170")))
-    offsets = []
-    for name in ("gate_offset_p_mv", "gate_offset_n_mv"):
-        found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not found:
+    found = {}
+    for name in ("gate_p", "gate_n", "vcm"):
+        value = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if not value:
             raise BenchError(f"{name} was not measured")
-        offsets.append(float(found[1]))
-        print(f"{name} = {float(found[1]):.4f}")
+        found[name] = float(value[1])
+    offsets = [1e3 * (found["gate_p"] - found["vcm"]), 1e3 * (found["gate_n"] - found["vcm"])]
+    for side, offset in zip("pn", offsets):
+        print(f"gate_offset_{side}_mv = {offset:.4f}")
     return offsets, start
 
 
@@ -242,17 +253,21 @@ def agreement(folder, vdd, start):
     # The logic registers each sampler word at the next edge and decodes it one edge later,
     # so log line k holds the advance of the sample taken two edges before.
     latency = 2
+    # Before reset release the clock generator is still starting and may glitch.
+    log = log[log[:, 0] * 1e-9 > RELEASE]
     logged = log[:, 0] * 1e-9
-    if len(edges) < len(logged) - 2:
-        raise BenchError(f"{len(edges)} clk_ss edges in the waveform, {len(logged)} in the logic's log")
     index = np.array([np.argmin(np.abs(edges - t)) for t in logged])
-    if np.max(np.abs(edges[index] - logged)) > 2e-9:
+    if np.max(np.abs(edges[index] - logged)) > 2e-9 or len(set(index)) != len(index):
         raise BenchError("the logic's edges do not line up with clk_ss in the waveform")
     valid = np.nonzero(log[:, 3] == 1)[0]
     valid = valid[(index[valid] >= latency) & (edges[index[valid] - latency] > start)]
-    if len(valid) < 100:
+    if len(valid) < 6 * PERIODS:
         raise BenchError(f"only {len(valid)} decoded samples after the stimulus starts")
     sample_times = edges[index[valid] - latency]
+    difference = vectors["v(inp)"] - vectors["v(inn)"]
+    for name, first, last in (("pin_plus_mv", 2, 15), ("pin_minus_mv", 17, 30)):
+        window = (time > start + first * PERIOD) & (time < start + last * PERIOD)
+        print(f"{name} = {1e3 * np.mean(difference[window]):.2f}")
     worst, missed = 0.0, 0
     for ring, column in (("p", 1), ("n", 2)):
         pairs = [(vectors[f"v(xchannel.{ring}p{k})"], vectors[f"v(xchannel.{ring}n{k})"]) for k in range(8)]

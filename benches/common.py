@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from scripts import phase_count, rawfile  # noqa: E402
-from scripts.frequency import frequency  # noqa: E402
+from scripts.frequency import ring_frequency  # noqa: E402
 
 GATE_LIMIT_MV = 2.0
 
@@ -50,10 +50,9 @@ def waveforms(name):
 
 
 def ring_frequencies(vectors, start, stop):
-    """Frequency of each ring between start and stop, from its first differential pair."""
-    time = vectors["time"]
-    return tuple(frequency(time, vectors[f"v({ring}p0)"] - vectors[f"v({ring}n0)"], start, stop, level=0.0)
-                 for ring in ("p", "n"))
+    """Frequency of each ring between start and stop."""
+    return tuple(ring_frequency(vectors["time"], [(vectors[f"v({ring}p{k})"], vectors[f"v({ring}n{k})"]) for k in range(8)],
+                                start, stop) for ring in ("p", "n"))
 
 
 def segments(start, length, count, settle):

@@ -44,7 +44,7 @@ cload_n0 wn0 0 10f
 
 * The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
 .options klu gmin=1e-15
-.tran 0.2n 4.95u
+.tran 1n 4.95u
 .meas tran gate_offset_p_mv find par('(v(inp)-v(xchannel.xcore.xbias.vcm))*1000') at=2.99u
 .meas tran gate_offset_n_mv find par('(v(inn)-v(xchannel.xcore.xbias.vcm))*1000') at=2.99u
 .meas tran power_uw avg par('-v(vdd_source)*i(vsupply)*1e6') from=3.6u to=4.902u

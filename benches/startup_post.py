@@ -3,7 +3,10 @@
 import common
 
 RELEASE = 3e-6
-RUNNING_HZ = 1e6
+
+# A ring counts as running in its wanted mode at zero input between half and one and a half
+# times the 6 MHz design rest frequency; a miswired ring can oscillate in a slow spurious mode.
+WANTED_HZ = (3e6, 9e6)
 
 
 def main():
@@ -16,7 +19,7 @@ def main():
     for ring, value in zip("pn", rings):
         print(f"ring_{ring}_mhz = {value / 1e6:.4f}")
     print(f"extension_cleared = {int(cleared)}")
-    print(f"rings_running = {sum(value > RUNNING_HZ for value in rings) if cleared else 0}")
+    print(f"rings_running = {sum(WANTED_HZ[0] <= value <= WANTED_HZ[1] for value in rings) if cleared else 0}")
 
 
 if __name__ == "__main__":

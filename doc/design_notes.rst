@@ -99,3 +99,43 @@ Decoder seeded from the reset value
    The first ring decoder seeded its state from the input register's reset value, one edge before
    the first real sample arrived, and every later count was off. The decoder now waits for a valid
    flag from the input register.
+
+Logic through d_cosim ran nothing
+   Icarus accepts only plain signals in ``$fstrobe``; with expressions it printed SORRY, ran no
+   Verilog, and ngspice went on without a word. The wrapper now logs plain signals, and the
+   channel bench fails on a SORRY line or a missing log.
+
+Code search found every code passing
+   The clock-only search deck fed the whole 2 uA reference into the IDAC, whose diode gets half of
+   it in the channel, so tau was half its real value and no code was late. The search deck feeds
+   1 uA.
+
+Gate offsets not measured in the channel run
+   ``par()`` in a ``.meas`` makes a node of its own, which the run's ``.save`` list left out. The
+   bench measures the gates and vcm as plain node voltages and takes the difference itself.
+
+Kit cells of the hand-written levels missing
+   A command bench gets the listed cells and the kit cells inside them, but not the kit cells that
+   ``readout.spice`` places itself (the dummy loads). The channel decks include the kit's hd cell
+   netlists after the cells, and ngspice keeps the first definition of each.
+
+Channel run too slow
+   The whole channel ran at about 4 minutes of CPU per microsecond at reltol 1e-3, because every
+   device is evaluated at the union of the clock generator's and the rings' time points. The
+   channel run uses reltol 5e-3 and a 2 ns step limit, which was 2.7 times faster on a 2.2 us
+   slice (98 s against 265 s). The dummy loads on the level shifters' unused outputs are inv_2
+   cells (4 devices) in place of XOR2 cells (10 devices), with about the same input capacitance.
+
+Too few crossings in a mismatch window
+   At the slow corner and -full scale a ring runs near 3 MHz, and a 0.7 us window holds two rising
+   crossings of one pair, which the frequency script reads as a stopped ring. Frequencies are now
+   taken from the steps of all eight pairs, sixteen per cycle.
+
+Input pins over-driven
+   The benches assumed a MEMS-to-pin divider of 2 (1 pF against about 1 pF of input); the curve
+   bench measured a pin span of 650 mV for a nominal 500 mV, a divider of 1.54. The MEMS sources
+   are scaled by 1.54, and the channel bench prints the pin amplitude it reached.
+
+Extension and frame counts after reset
+   The code search read the first frames after reset, which still held the reset state and a
+   partial period (six edges), and failed every code. It now skips three frames.

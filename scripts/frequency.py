@@ -1,18 +1,23 @@
-"""Frequency of a waveform from its crossings."""
+"""Ring frequency from the differential crossings of its stages."""
 import numpy as np
 
 from . import phase_count
 
+STEPS_PER_CYCLE = 16
 
-def frequency(time, signal, start, stop, level=None, hysteresis=0.05):
-    """Mean frequency over whole cycles between start and stop, from rising crossings of level."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
+
+def ring_frequency(time, pairs, start, stop, hysteresis=0.05):
+    """Mean frequency between start and stop from the steps of every pair of one ring.
+
+    Sixteen steps make a cycle, so a short window still times the ring well. A window with
+    less than one cycle of steps reads 0, as a ring that does not run.
+    """
+    time = np.asarray(time, float)
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 4:
         raise phase_count.PhaseError(f"no samples between {start} and {stop}")
-    level = np.mean(signal[window]) if level is None else level
-    edges = [t for t in phase_count.crossings(time[window], signal[window] - level, hysteresis)]
-    rising = [t for t in edges if np.interp(t + 1e-15, time, signal) > level]
-    if len(rising) < 3:
+    steps = phase_count.step_times(time[window], [(np.asarray(p)[window], np.asarray(n)[window]) for p, n in pairs],
+                                   hysteresis)
+    if len(steps) <= STEPS_PER_CYCLE:
         return 0.0
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+    return (len(steps) - 1) / (steps[-1] - steps[0]) / STEPS_PER_CYCLE

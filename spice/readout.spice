@@ -21,23 +21,24 @@ xls_n5 vdd np5 nn5 tn5 tbn5 vss level_shifter
 xls_n6 vdd np6 nn6 tn6 tbn6 vss level_shifter
 xls_n7 vdd np7 nn7 tn7 tbn7 vss level_shifter
 
-* The unused level-shifter outputs see an XOR2 input each, so both sides carry equal loads.
-xdummy_p0 tbp0 vss vss vss vdd vdd dummy_p0 sky130_fd_sc_hd__xor2_1
-xdummy_p1 tbp1 vss vss vss vdd vdd dummy_p1 sky130_fd_sc_hd__xor2_1
-xdummy_p2 tbp2 vss vss vss vdd vdd dummy_p2 sky130_fd_sc_hd__xor2_1
-xdummy_p3 tbp3 vss vss vss vdd vdd dummy_p3 sky130_fd_sc_hd__xor2_1
-xdummy_p4 tbp4 vss vss vss vdd vdd dummy_p4 sky130_fd_sc_hd__xor2_1
-xdummy_p5 tbp5 vss vss vss vdd vdd dummy_p5 sky130_fd_sc_hd__xor2_1
-xdummy_p6 tbp6 vss vss vss vdd vdd dummy_p6 sky130_fd_sc_hd__xor2_1
-xdummy_p7 tbp7 vss vss vss vdd vdd dummy_p7 sky130_fd_sc_hd__xor2_1
-xdummy_n0 tbn0 vss vss vss vdd vdd dummy_n0 sky130_fd_sc_hd__xor2_1
-xdummy_n1 tbn1 vss vss vss vdd vdd dummy_n1 sky130_fd_sc_hd__xor2_1
-xdummy_n2 tbn2 vss vss vss vdd vdd dummy_n2 sky130_fd_sc_hd__xor2_1
-xdummy_n3 tbn3 vss vss vss vdd vdd dummy_n3 sky130_fd_sc_hd__xor2_1
-xdummy_n4 tbn4 vss vss vss vdd vdd dummy_n4 sky130_fd_sc_hd__xor2_1
-xdummy_n5 tbn5 vss vss vss vdd vdd dummy_n5 sky130_fd_sc_hd__xor2_1
-xdummy_n6 tbn6 vss vss vss vdd vdd dummy_n6 sky130_fd_sc_hd__xor2_1
-xdummy_n7 tbn7 vss vss vss vdd vdd dummy_n7 sky130_fd_sc_hd__xor2_1
+* The unused level-shifter outputs each drive an inv_2, whose input matches an XOR2 input,
+* so both sides carry equal loads.
+xdummy_p0 tbp0 vss vss vdd vdd dummy_p0 sky130_fd_sc_hd__inv_2
+xdummy_p1 tbp1 vss vss vdd vdd dummy_p1 sky130_fd_sc_hd__inv_2
+xdummy_p2 tbp2 vss vss vdd vdd dummy_p2 sky130_fd_sc_hd__inv_2
+xdummy_p3 tbp3 vss vss vdd vdd dummy_p3 sky130_fd_sc_hd__inv_2
+xdummy_p4 tbp4 vss vss vdd vdd dummy_p4 sky130_fd_sc_hd__inv_2
+xdummy_p5 tbp5 vss vss vdd vdd dummy_p5 sky130_fd_sc_hd__inv_2
+xdummy_p6 tbp6 vss vss vdd vdd dummy_p6 sky130_fd_sc_hd__inv_2
+xdummy_p7 tbp7 vss vss vdd vdd dummy_p7 sky130_fd_sc_hd__inv_2
+xdummy_n0 tbn0 vss vss vdd vdd dummy_n0 sky130_fd_sc_hd__inv_2
+xdummy_n1 tbn1 vss vss vdd vdd dummy_n1 sky130_fd_sc_hd__inv_2
+xdummy_n2 tbn2 vss vss vdd vdd dummy_n2 sky130_fd_sc_hd__inv_2
+xdummy_n3 tbn3 vss vss vdd vdd dummy_n3 sky130_fd_sc_hd__inv_2
+xdummy_n4 tbn4 vss vss vdd vdd dummy_n4 sky130_fd_sc_hd__inv_2
+xdummy_n5 tbn5 vss vss vdd vdd dummy_n5 sky130_fd_sc_hd__inv_2
+xdummy_n6 tbn6 vss vss vdd vdd dummy_n6 sky130_fd_sc_hd__inv_2
+xdummy_n7 tbn7 vss vss vdd vdd dummy_n7 sky130_fd_sc_hd__inv_2
 
 xenc_p vdd tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0 rst_n gp3 gp2 gp1 gp0 ext_p vss gray_encoder
 xenc_n vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0 rst_n gn3 gn2 gn1 gn0 ext_n vss gray_encoder

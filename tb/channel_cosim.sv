@@ -16,11 +16,27 @@ module channel_cosim (
 
     // One line per rising clk_ss, after the edge's updates: time in ns, both advances,
     // whether they count, the frame marker, the late flag, edges of the last period, dout.
+    // $fstrobe in Icarus takes plain signals only.
+    logic [4:0] advance_p, advance_n;
+    logic valid, frame_start, late;
+    logic [3:0] edges;
+    integer dout_value;
+    real now;
+    assign advance_p   = logic_top.advance_p;
+    assign advance_n   = logic_top.advance_n;
+    assign valid       = logic_top.valid_p & logic_top.valid_n;
+    assign frame_start = logic_top.frame_start;
+    assign late        = logic_top.late;
+    assign edges       = logic_top.edges;
+    always @* dout_value = $signed(dout);
+
     integer log_file;
     initial log_file = $fopen("cosim.log", "w");
-    always @(posedge clk_ss)
-        $fstrobe(log_file, "%0.4f %0d %0d %0d %0d %0d %0d %0d", $realtime, logic_top.advance_p, logic_top.advance_n,
-                 logic_top.valid_p & logic_top.valid_n, logic_top.frame_start, logic_top.late, logic_top.edges,
-                 $signed(dout));
+    always @(posedge clk_ss) begin
+        now = $realtime;
+        $fstrobe(log_file, "%0.4f %0d %0d %0d %0d %0d %0d %0d", now, advance_p, advance_n, valid, frame_start,
+                 late, edges, dout_value);
+        $fflush(log_file);
+    end
 
 endmodule

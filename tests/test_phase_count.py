@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from scripts import phase_count
-from scripts.frequency import frequency
+from scripts.frequency import ring_frequency
 
 
 def ring(frequency_hz, stop=2e-6, points=200001):
@@ -71,18 +71,25 @@ def test_rising_edges():
     assert np.diff(edges) == pytest.approx(200e-9, rel=1e-3)
 
 
-def test_frequency_of_sine():
+def test_ring_frequency_of_ideal_ring():
     time, pairs = ring(6e6)
-    assert frequency(time, pairs[0][0], 0.2e-6, 1.8e-6) == pytest.approx(6e6, rel=1e-3)
-    assert frequency(time, pairs[0][0], 0.2e-6, 1.8e-6) != pytest.approx(3e6, rel=0.1)
+    assert ring_frequency(time, pairs, 0.2e-6, 1.8e-6) == pytest.approx(6e6, rel=1e-3)
+    time, pairs = ring(3e6)
+    assert ring_frequency(time, pairs, 0.2e-6, 1.8e-6) == pytest.approx(3e6, rel=1e-3)
 
 
-def test_frequency_of_flat_signal_is_zero():
+def test_ring_frequency_in_a_short_window():
+    time, pairs = ring(3e6)
+    assert ring_frequency(time, pairs, 1.0e-6, 1.7e-6) == pytest.approx(3e6, rel=2e-2)
+
+
+def test_ring_frequency_of_stopped_ring_is_zero():
     time = np.linspace(0, 1e-6, 1001)
-    assert frequency(time, np.full(time.size, 0.7), 0, 1e-6) == 0.0
+    flat = [(np.full(time.size, 0.7), np.full(time.size, 0.1))] * 8
+    assert ring_frequency(time, flat, 0, 1e-6) == 0.0
 
 
-def test_frequency_refuses_empty_window():
+def test_ring_frequency_refuses_empty_window():
     time, pairs = ring(6e6)
     with pytest.raises(phase_count.PhaseError):
-        frequency(time, pairs[0][0], 5e-6, 6e-6)
+        ring_frequency(time, pairs, 5e-6, 6e-6)
