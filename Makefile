@@ -40,6 +40,7 @@ signoff: all
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-# the tests: measurement scripts, then sign-off of every configuration
-test: script-tests signoff
+# the tests: measurement scripts, the open items, then sign-off of every configuration
+test: script-tests
 	@echo "== open items (signoff/pending)"; cat signoff/pending
+	$(MAKE) signoff

@@ -215,6 +215,7 @@ def channel(folder, conditions, code):
     drive, start = stimulus()
     stop = start + PERIODS * PERIOD
     rings = [f"v(xchannel.{ring}{side}{k})" for ring in "pn" for side in "pn" for k in range(8)]
+    rings += [f"v(xchannel.xreadout.t{ring}{k})" for ring in "pn" for k in range(8)]
     body = sources(vdd, code, RELEASE) + logic(vdd) + drive + [
         "vss vss 0 0",
         "xchannel vdd inp inn ibias mclk rst_n code4 code3 code2 code1 code0 clk_ss d8",
@@ -268,12 +269,21 @@ def agreement(folder, vdd, start):
     for name, first, last in (("pin_plus_mv", 2, 15), ("pin_minus_mv", 17, 30)):
         window = (time > start + first * PERIOD) & (time < start + last * PERIOD)
         print(f"{name} = {1e3 * np.mean(difference[window]):.2f}")
+    # The level shifters report each ring crossing some 10 ns late, so the readout sees the ring
+    # as it was that long before the sampling edge. Their delay is measured here from the ring and
+    # level-shifter waveforms, and the ring's count is taken that much before each edge; the count
+    # at the edge itself is printed beside it.
     worst, missed = 0.0, 0
     for ring, column in (("p", 1), ("n", 2)):
         pairs = [(vectors[f"v(xchannel.{ring}p{k})"], vectors[f"v(xchannel.{ring}n{k})"]) for k in range(8)]
+        outputs = [vectors[f"v(xchannel.xreadout.t{ring}{k})"] - vdd / 2 for k in range(8)]
+        delay = phase_count.readout_delay(time, pairs, outputs)
         steps = phase_count.step_times(time, pairs)
-        counts = phase_count.count_at(steps, sample_times)
+        raw_error, _ = phase_count.compare(log[valid, column], phase_count.count_at(steps, sample_times))
+        counts = phase_count.count_at(steps, sample_times - delay)
         error, slips = phase_count.compare(log[valid, column], counts)
+        print(f"ring_{ring}_readout_delay_ns = {delay * 1e9:.3f}")
+        print(f"ring_{ring}_error_at_edge_lsb = {raw_error:.3f}")
         print(f"ring_{ring}_error_lsb = {error:.3f}")
         print(f"ring_{ring}_steps = {counts[-1] - counts[0]}")
         worst, missed = max(worst, error), missed + slips

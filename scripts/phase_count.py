@@ -40,6 +40,26 @@ def step_times(time, pairs, hysteresis=0.05):
     return np.sort(np.concatenate(every))
 
 
+def readout_delay(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
+    """Median delay from each pair's differential crossing to the next crossing of its output.
+
+    outputs[k] is the readout of pair k with its threshold already taken off.
+    """
+    if len(pairs) != len(outputs) or not pairs:
+        raise PhaseError("one output is needed for each pair")
+    delays = []
+    for (p, n), output in zip(pairs, outputs):
+        ring = crossings(time, np.asarray(p) - np.asarray(n), hysteresis)
+        read = crossings(time, output, hysteresis)
+        after = np.searchsorted(read, ring, side="right")
+        found = after < len(read)
+        gaps = read[after[found]] - ring[found]
+        delays.extend(gaps[gaps < longest])
+    if len(delays) < len(pairs):
+        raise PhaseError(f"only {len(delays)} readout crossings follow the ring's")
+    return float(np.median(delays))
+
+
 def count_at(steps, instants):
     """Number of ring steps strictly before each instant."""
     return np.searchsorted(np.asarray(steps), np.asarray(instants), side="left")

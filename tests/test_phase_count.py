@@ -93,3 +93,19 @@ def test_ring_frequency_refuses_empty_window():
     time, pairs = ring(6e6)
     with pytest.raises(phase_count.PhaseError):
         ring_frequency(time, pairs, 5e-6, 6e-6)
+
+
+def test_readout_delay_of_shifted_copy():
+    time, pairs = ring(6e6)
+    shift = 7e-9
+    outputs = [np.interp(time - shift, time, p - n) for p, n in pairs]
+    assert phase_count.readout_delay(time, pairs, outputs) == pytest.approx(shift, abs=0.1e-9)
+    early = [np.interp(time + shift, time, p - n) for p, n in pairs]
+    assert phase_count.readout_delay(time, pairs, early) > 20e-9
+
+
+def test_readout_delay_refuses_silent_output():
+    time, pairs = ring(6e6)
+    flat = [np.full(time.size, -0.9)] * 8
+    with pytest.raises(phase_count.PhaseError):
+        phase_count.readout_delay(time, pairs, flat)
