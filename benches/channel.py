@@ -58,16 +58,22 @@ def sources(vdd, code, release, reference=2e-6):
 
 
 def logic(vdd, words="wp4 wp3 wp2 wp1 wp0 wn4 wn3 wn2 wn1 wn0"):
-    """The logic through d_cosim; clock and reset bridges have one threshold so no x reaches Icarus."""
+    """The logic through d_cosim; clock and reset bridges have one threshold so no x reaches Icarus.
+
+    The sampler words reach the logic 1 ns late. A sampler output moves a few hundred ps after its
+    clk_ss edge, and at this run's step size both can fall on one time point, so the logic would
+    capture some words from the same edge and some from the one before. The delay stands for the
+    hold time that the flow must give the logic's inputs against the samplers.
+    """
     half = vdd / 2
     return [
         "* logic input pins and wire",
         "cload_clk clk_ss 0 20f",
         "cload_d8 d8 0 5f",
-        f"abridge_clock [clk_ss mclk rst_n] [dclk_ss dmclk drst_n] bridge_clock",
+        "abridge_clock [clk_ss mclk rst_n d8 test_en] [dclk_ss dmclk drst_n dd8 dtest_en] bridge_clock",
         f".model bridge_clock adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
-        f"abridge_data [d8 test_en {words}] [dd8 dtest_en dwp4 dwp3 dwp2 dwp1 dwp0 dwn4 dwn3 dwn2 dwn1 dwn0] bridge_data",
-        f".model bridge_data adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
+        f"abridge_words [{words}] [dwp4 dwp3 dwp2 dwp1 dwp0 dwn4 dwn3 dwn2 dwn1 dwn0] bridge_words",
+        f".model bridge_words adc_bridge in_low={half} in_high={half} rise_delay=1n fall_delay=1n",
         "alogic [dclk_ss dmclk drst_n dd8 dtest_en dwp4 dwp3 dwp2 dwp1 dwp0 dwn4 dwn3 dwn2 dwn1 dwn0]"
         " [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0"
         " dstrobe dsdo] null logic_model",

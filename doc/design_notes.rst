@@ -63,7 +63,10 @@ Level-shifter delay of one to two ring steps
    The ring's rising edge is slow, the differential crossing falls at about a third of the swing,
    and the LVT threshold sits near two thirds of it at the slow corner. The delay is 10 to 16 ns
    against a ring step of 9 to 10 ns at tt and slow. It is the same in every stage, so the Gray
-   order holds and the readout sees a fixed lag. This is open.
+   order holds and the readout sees a fixed lag. This is open as a circuit matter. The channel
+   bench measures the delay from the ring and level-shifter waveforms of its own run and takes the
+   ring's count that much before each sampling edge; it prints the error against the count at the
+   edge itself beside it, so the lag stays visible.
 
 Clock generator and sampler
 ---------------------------
