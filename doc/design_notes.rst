@@ -142,3 +142,10 @@ Input pins over-driven
 Extension and frame counts after reset
    The code search read the first frames after reset, which still held the reset state and a
    partial period (six edges), and failed every code. It now skips three frames.
+
+Sampler words captured from two different edges
+   With the channel run's looser reltol, a clk_ss edge and the sampler outputs that it moves often
+   fell on one time point, and the logic in d_cosim captured some words from that edge and some
+   from the one before. The decoded advances alternated between 0 and double steps, and the code
+   error read 84 LSB on a six-period run. The words now pass a bridge with 1 ns of delay, which
+   stands for the hold time that the flow must give the logic against the samplers.
