@@ -149,3 +149,11 @@ Sampler words captured from two different edges
    from the one before. The decoded advances alternated between 0 and double steps, and the code
    error read 84 LSB on a six-period run. The words now pass a bridge with 1 ns of delay, which
    stands for the hold time that the flow must give the logic against the samplers.
+
+Extension parity wrong at a loose reltol
+   With the capture fixed, the run at reltol 5e-3 (and at 2e-3, and with gear integration) still
+   decoded 22 steps where the ring moved 6, at one slot of every half period in both rings. The
+   same deck at reltol 1e-3 decoded each of those edges as 6. The looser tolerance breaks a cell
+   of the readout, most likely the extension's toggle flip-flop, whose D is fed from its own Q_N.
+   This is open: either that cell must be made robust to the step size, or the 100-period run must
+   get cheaper at reltol 1e-3.

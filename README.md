@@ -40,10 +40,12 @@ Other figures of the same runs: rest frequency 6.05 / 4.80 / 6.24 MHz, Kvco 13.7
 search is 9 / 10 / 8 with tau 17.0 / 17.7 / 17.4 ns, shortest clk_ss pulse 16.5 / 16.5 / 16.8 ns
 and largest gap between rising edges 61 / 57 / 59 ns (channel, search stage).
 
-The channel bench is not met yet. A six-period run at tt with reltol 1e-3 decoded within
-1.0 LSB of the ring phase count with no lost cycle; the 100-period run needs a looser reltol to
-fit CI, and the six-period runs at reltol 5e-3 and 2e-3 show extension-parity errors of 16 steps.
-The cause is open and the rows stand in `signoff/pending`.
+The channel bench is not met yet. The 100-period run uses reltol 5e-3 so that it fits in CI, and
+at reltol 5e-3 and 2e-3 the readout makes extension-parity errors of 16 steps at one slot of each
+half period (80 LSB on a six-period run at tt). The same deck at reltol 1e-3 decoded every edge of
+a 3.75 us slice right, and an earlier six-period run at reltol 1e-3 stayed within 1.0 LSB with no
+lost cycle, but at that tolerance the 100-period run takes about 2.5 hours per corner. The rows
+stand in `signoff/pending`.
 
 Run time: a six-period slice of the channel took about 21 minutes at reltol 1e-3 and 1,243 CPU
 seconds at reltol 5e-3 (search included); the 100-period run takes about an hour per corner, and
