@@ -153,7 +153,8 @@ Sampler words captured from two different edges
 Extension parity wrong at a loose reltol
    With the capture fixed, the run at reltol 5e-3 (and at 2e-3, and with gear integration) still
    decoded 22 steps where the ring moved 6, at one slot of every half period in both rings. The
-   same deck at reltol 1e-3 decoded each of those edges as 6. The looser tolerance breaks a cell
-   of the readout, most likely the extension's toggle flip-flop, whose D is fed from its own Q_N.
-   This is open: either that cell must be made robust to the step size, or the 100-period run must
-   get cheaper at reltol 1e-3.
+   same deck at reltol 1e-3 decoded each of those edges as 6. One error per ring cycle that the
+   decoder then follows is what an extension toggling on both edges of g3 would give. The Gray
+   encoder alone, driven by ideal 1 ns edges, toggled once per g3 rise at reltol 5e-3 (14 of 14),
+   so the failure needs the channel's own edges. This is open: either the failing cell must be
+   found and made robust to the step size, or the 100-period run must get cheaper at reltol 1e-3.
