@@ -19,24 +19,25 @@ per sampling edge, subtracts the two rings and decimates the difference with a C
 
 ## Results
 
-Figures come from schematic simulations (estimated wire loads, no layout yet) by `signoff sim
-signoff/pintail.toml BENCH --corner CORNER` during design, unless a row says otherwise. Corners:
+Figures come from schematic simulations (estimated wire loads, no layout yet). The hd3, noise,
+power and startup figures are from the local `.ci/run` of 2026-12-20 on this revision; the others
+are from `signoff sim signoff/pintail.toml BENCH --corner CORNER` during design, as the table says. Corners:
 tt is typical, 1.8 V, 27 C; slow is ss, 1.5 V, -20 C, resistors and capacitors high; fast is ff,
 1.98 V, 85 C, low.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| hd3 at -6 dBFS | at most -60 dBc | -73.4 dBc | -70.3 dBc | -74.1 dBc | curve (slow and fast with the pins driven to +-325 mV, before the divider was set) |
+| hd3 at -6 dBFS | at most -60 dBc | -73.4 dBc | -69.5 dBc | -74.1 dBc | curve |
 | input_noise, A-weighted, GM and degeneration | at most 12 uVrms | 2.66 uV | 2.38 uV | 2.88 uV | noise (.noise estimate) |
-| power | at most 300 uW | 222 uW | | | power (whole channel at zero input, code 16) |
+| power | at most 300 uW | 222 uW | | | power (whole channel at zero input, code 16, so it holds more than the listed blocks) |
 | startup | 2 rings | 2 | 2 | 2 | startup |
-| code_hold_edges, code_hold_pulse | 0 periods, at least 5 ns | 0, 15.6 ns | | | code_hold |
-| mismatch_kvco (2 samples only) | sigma/mean at most 3% | | 0.29% | | mismatch, 2 seeds |
+| code_hold_edges, code_hold_pulse | 0 periods, at least 5 ns | 0, 15.6 ns | | | code_hold (design run) |
+| mismatch_kvco | sigma/mean at most 3% | | 0.29% | | mismatch (design run of 2 seeds; 40 in CI) |
 | function_typical, code_agreement, missed_cycles | 1 LSB, 0 cycles | not met | not met | not met | channel, 6 periods (see below) |
 | model_agreement, sndr | 0.5% FS, 66 dB | open | open | open | the model is not built yet |
 
-Other figures of the same runs: rest frequency 6.05 / 4.80 / 6.24 MHz, Kvco 13.7 MHz/V at tt
-(curve); ring swing +-28% of rest at full scale (curve, tt); the delay-line code chosen by the
+Other figures of the same runs: rest frequency 6.05 / 4.80 / 6.24 MHz (startup), Kvco 13.7 /
+12.4 / 13.7 MHz/V and ring swing +-28 / 33 / 27% of rest at full scale (curve); the delay-line code chosen by the
 search is 9 / 10 / 8 with tau 17.0 / 17.7 / 17.4 ns, shortest clk_ss pulse 16.5 / 16.5 / 16.8 ns
 and largest gap between rising edges 61 / 57 / 59 ns (channel, search stage).
 
