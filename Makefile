@@ -5,10 +5,18 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
+VENV := build/venv
+# the benches and script tests run on the project's own Python packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlists logic channel test script-tests signoff
 
-all: netlists logic
+all: netlists logic $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -31,7 +39,7 @@ build/logic/pintail_logic.vvp: $(RTL) tb/channel_cosim.sv
 channel: all
 	signoff sim signoff/pintail.toml channel --corner $(CORNER)
 
-script-tests:
+script-tests: $(VENV)/.done
 	python3 -m pytest -q tests
 
 signoff: all

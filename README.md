@@ -62,8 +62,8 @@ Verilog, the SKY130 kit under `$PDK_ROOT` and `signoff`):
 | main job: the whole channel at the typical corner | `make channel` |
 | the tests: measurement scripts, then `signoff run` on each configuration in `signoff/` | `make test` |
 
-`.ci/run` installs the Python packages into `build/venv`, builds the netlists and the logic from
-source and runs `make test`.
+Both commands first put numpy and pytest into `build/venv` and build the netlists and the logic
+from source. `.ci/run` installs the Debian packages it needs and runs `make test`.
 
 `signoff` is the project's sign-off tool and is needed to run the tests. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While parts of the specification are still open the
