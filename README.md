@@ -31,7 +31,7 @@ tt is typical, 1.8 V, 27 C; slow is ss, 1.5 V, -20 C, resistors and capacitors h
 | input_noise, A-weighted, GM and degeneration | at most 12 uVrms | 2.66 uV | 2.38 uV | 2.88 uV | noise (.noise estimate) |
 | power | at most 300 uW | 222 uW | | | power (whole channel at zero input, code 16, so it holds more than the listed blocks) |
 | startup | 2 rings | 2 | 2 | 2 | startup |
-| code_hold_edges, code_hold_pulse | 0 periods, at least 5 ns | 0, 15.6 ns | | | code_hold (design run) |
+| code_hold_edges, code_hold_pulse | 0 periods, at least 5 ns | 0, 15.6 ns | 0, 15.7 ns | 0, 15.5 ns | code_hold (local CI run) |
 | mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | | 1, 1, 0.20% | | mismatch, 40 seeds (local CI run) |
 | function_typical, code_agreement, missed_cycles | 1 LSB, 0 cycles | not met | not met | not met | channel, 6 periods (see below) |
 | model_agreement, sndr | 0.5% FS, 66 dB | open | open | open | the model is not built yet |
