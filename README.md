@@ -33,7 +33,7 @@ tt is typical, 1.8 V, 27 C; slow is ss, 1.5 V, -20 C, resistors and capacitors h
 | startup | 2 rings | 2 | 2 | 2 | startup |
 | code_hold_edges, code_hold_pulse | 0 periods, at least 5 ns | 0, 15.6 ns | 0, 15.7 ns | 0, 15.5 ns | code_hold (local CI run) |
 | mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | | 1, 1, 0.20% | | mismatch, 40 seeds (local CI run) |
-| function_typical, code_agreement, missed_cycles | 1 LSB, 0 cycles | not met | 384 LSB, 71 cycles | not met | channel, 100 periods at reltol 5e-3 (local CI run; see below) |
+| function_typical, code_agreement, missed_cycles | 1 LSB, 0 cycles | 770 LSB, 174 cycles | 384 LSB, 71 cycles | 1233 LSB, 240 cycles | channel, 100 periods at reltol 5e-3 (local CI run; see below) |
 | model_agreement, sndr | 0.5% FS, 66 dB | open | open | open | the model is not built yet |
 
 Other figures of the same runs: rest frequency 6.05 / 4.80 / 6.24 MHz (startup), Kvco 13.7 /
@@ -49,11 +49,12 @@ lost cycle, but at that tolerance the 100-period run takes about 2.5 hours per c
 stand in `signoff/pending`.
 
 Run time: a six-period slice of the channel took about 21 minutes at reltol 1e-3 and 1,243 CPU
-seconds at reltol 5e-3 (search included). The 100-period channel bench at the slow corner took
-3,446 CPU seconds, search included, in the local CI run, with the other benches alongside; the
-three corners run side by side. That run reached the pins at +-256 mV at the slow corner. The CI
-wall time is printed by `.ci/run` as its last line; the local run of this revision had not ended
-when this was written, about 80 minutes after its start.
+seconds at reltol 5e-3 (search included). The 100-period channel bench took 4,485 / 3,446 / 4,363 CPU
+seconds (tt / slow / fast), search included, in the local CI run, with the other benches
+alongside; the three corners run side by side. The +full-scale step reached 250 / 256 / 243 mV
+at the pins. The CI
+wall time is printed by `.ci/run` as its last line; the local run of this revision had finished its
+spec check about 76 minutes after its start and was in its fault check when this was written.
 
 ## Set-up
 
