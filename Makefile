@@ -21,7 +21,8 @@ $(VENV)/.done:
 netlists: $(NETLISTS)
 
 # xschem wants its own folder under HOME, and parallel runs keep undo in memory
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+# a cell's netlist holds its sub-schematics too, so any schematic can change it
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:$$XSCHEM_LIBRARY_PATH' -o $(abspath $(@D)) -N $*.spice $<
 	@# xschem writes the top cell's bus pins as one comma list; ngspice and LVS want separate ports

@@ -158,3 +158,8 @@ Extension parity wrong at a loose reltol
    encoder alone, driven by ideal 1 ns edges, toggled once per g3 rise at reltol 5e-3 (14 of 14),
    so the failure needs the channel's own edges. This is open: either the failing cell must be
    found and made robust to the step size, or the 100-period run must get cheaper at reltol 1e-3.
+
+Planted fault not rebuilt
+   The ring's netlist holds its stage sub-schematic, but the Makefile rule depended on the ring's
+   own schematic only, so the patched stage never reached the netlist and the startup fault went
+   uncaught in the local CI run. Every netlist now depends on every schematic.

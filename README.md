@@ -53,8 +53,9 @@ seconds at reltol 5e-3 (search included). The 100-period channel bench took 4,48
 seconds (tt / slow / fast), search included, in the local CI run, with the other benches
 alongside; the three corners run side by side. The +full-scale step reached 250 / 256 / 243 mV
 at the pins. The CI
-wall time is printed by `.ci/run` as its last line; the local run of this revision had finished its
-spec check about 76 minutes after its start and was in its fault check when this was written.
+wall time is printed by `.ci/run` as its last line; the local run took about 80 minutes and ended SIGNOFF FAIL on the planted
+fault alone, whose patched sub-schematic the Makefile did not rebuild; that rule is mended and
+the run was not repeated.
 
 ## Set-up
 
