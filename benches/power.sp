@@ -27,15 +27,17 @@ vmems_p mems_p 0 0
 vmems_n mems_n 0 0
 
 xchannel vdd inp inn ibias mclk rst_n code4 code3 code2 code1 code0 clk_ss d8
-+ wp4 wp3 wp2 wp1 wp0 wn4 wn3 wn2 wn1 wn0 vss channel
++ wp5 wp4 wp3 wp2 wp1 wp0 wn5 wn4 wn3 wn2 wn1 wn0 vss channel
 * logic input pins and wire
 cload_clk clk_ss 0 20f
 cload_d8 d8 0 5f
+cload_p5 wp5 0 10f
 cload_p4 wp4 0 10f
 cload_p3 wp3 0 10f
 cload_p2 wp2 0 10f
 cload_p1 wp1 0 10f
 cload_p0 wp0 0 10f
+cload_n5 wn5 0 10f
 cload_n4 wn4 0 10f
 cload_n3 wn3 0 10f
 cload_n2 wn2 0 10f

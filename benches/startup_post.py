@@ -11,7 +11,7 @@ WANTED_HZ = (3e6, 9e6)
 
 def main():
     common.check_gates()
-    supply = common.printed("ext_p_in_reset"), common.printed("ext_n_in_reset")
+    supply = [common.printed(f"ext{edge}_{ring}_in_reset") for edge in "rf" for ring in "pn"]
     vectors = common.waveforms("startup.raw")
     vdd = float(vectors["v(vdd)"][-1])
     cleared = all(level < 0.1 * vdd for level in supply)

@@ -9,8 +9,8 @@ module pintail_logic (
     input  logic        rst_n,
     input  logic        d8,
     input  logic        test_en,
-    input  logic [4:0]  word_p,
-    input  logic [4:0]  word_n,
+    input  logic [5:0]  word_p,      // {ext_r, ext_f, g[3:0]}
+    input  logic [5:0]  word_n,
     output logic [15:0] dout,
     output logic        dout_strobe,
     output logic        test_sdo
@@ -26,8 +26,10 @@ module pintail_logic (
     assign rst_ss_n = rst_ss_sync[1];
     assign rst_m_n  = rst_m_sync[1];
 
-    // sampler words, registered once
-    logic [4:0] sample_p, sample_n;
+    // Sampler words, registered once. The samplers' edge is the same clk_ss edge, so the word
+    // registered here was captured one edge earlier; with rst_ss_n two edges late, no word taken
+    // before the release reaches the decoders.
+    logic [5:0] sample_p, sample_n;
     logic       sample_valid;
     always_ff @(posedge clk_ss or negedge rst_ss_n)
         if (!rst_ss_n) {sample_p, sample_n, sample_valid} <= '0;
@@ -36,24 +38,17 @@ module pintail_logic (
     // Frame marker. clk_ss samples mclk one buffer delay after each mclk edge by construction,
     // so this single flop is a designed crossing.
     logic mclk_seen, mclk_seen_last, frame_start;
-    logic [2:0] slot;
-    always_ff @(posedge clk_ss or negedge rst_ss_n) begin
-        if (!rst_ss_n) begin
-            {mclk_seen, mclk_seen_last} <= '0;
-            slot <= '0;
-        end else begin
-            {mclk_seen, mclk_seen_last} <= {mclk, mclk_seen};
-            slot <= frame_start ? 3'd1 : slot + 1'b1;
-        end
-    end
+    always_ff @(posedge clk_ss or negedge rst_ss_n)
+        if (!rst_ss_n) {mclk_seen, mclk_seen_last} <= '0;
+        else           {mclk_seen, mclk_seen_last} <= {mclk, mclk_seen};
     assign frame_start = mclk_seen & ~mclk_seen_last;
 
     // both rings
     logic [4:0] advance_p, advance_n;
     logic       valid_p, valid_n;
-    ring_decoder decoder_p (.clk(clk_ss), .rst_n(rst_ss_n), .word(sample_p), .word_valid(sample_valid), .slot(frame_start ? 3'd0 : slot),
+    ring_decoder decoder_p (.clk(clk_ss), .rst_n(rst_ss_n), .word(sample_p), .word_valid(sample_valid),
                             .advance(advance_p), .valid(valid_p));
-    ring_decoder decoder_n (.clk(clk_ss), .rst_n(rst_ss_n), .word(sample_n), .word_valid(sample_valid), .slot(frame_start ? 3'd0 : slot),
+    ring_decoder decoder_n (.clk(clk_ss), .rst_n(rst_ss_n), .word(sample_n), .word_valid(sample_valid),
                             .advance(advance_n), .valid(valid_n));
 
     // D rises with inp - inn
