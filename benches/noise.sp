@@ -22,5 +22,6 @@ bdrive_n inn 0 v = v(xcore.xbias.vcm) - 0.5 * v(diff)
 run
 setplot noise1
 write noise.raw all
+quit
 .endc
 .end
