@@ -11,16 +11,33 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from scripts import phase_count, rawfile  # noqa: E402
+from scripts import phase_count, rawfile, toggles  # noqa: E402
 
 PERIOD = 1 / 3.072e6
 FULL_SCALE = 0.25            # peak differential at the pins
 MEMS_FARAD = 1e-12           # bench model of each MEMS half
 INPUT_DIVIDER = 1.54         # MEMS source over pin amplitude, from the curve bench's pin span
-RELEASE = 3e-6               # rst_n rises here; supply ramp and bias settling come first
+SETTLE = 3e-6                # supply ramp and bias settling before rst_n may rise
+MCLK_START = 1.2e-6
+RELEASE_AFTER_EDGE = 30e-9   # rst_n rises this long after the edge that opens the long gap
 PERIODS = int(os.environ.get("CHANNEL_PERIODS", "100"))
 SEARCH_PERIODS = 8
 CODE_BITS = 5
+WORDS = "wp5 wp4 wp3 wp2 wp1 wp0 wn5 wn4 wn3 wn2 wn1 wn0"
+
+# Transient settings of the channel run. "run" is what the bench uses; "reference" is the tight
+# run that the slices in the design notes compare it with (CHANNEL_SETTINGS=reference). Device
+# bypass and a reltol of 1e-2 were tried and are not used: see the design notes.
+SETTINGS = {
+    "run": {"options": "reltol=5e-3", "step": 0.5e-9},
+    "reference": {"options": "reltol=1e-4", "step": 0.2e-9},
+}
+SEARCH_OPTIONS = "klu bypass=1"
+
+# Extension flip-flops and the pins of their clocks, per ring
+EXTENSIONS = [(f"xchannel.ext{edge}_{ring}", f"xchannel.xreadout.xenc_{ring}.clock_{edge}")
+              for ring in "pn" for edge in "rf"]
+TOGGLE_WINDOW = 2e-9
 
 
 class BenchError(RuntimeError):
@@ -45,7 +62,7 @@ def sources(vdd, code, release, reference=2e-6):
         # the readout chip's bias block, a source of 100 MOhm, ramped with the supply
         f"ibias 0 ibias pwl(0 0 1u {reference:.3e})",
         "rbias ibias 0 100meg",
-        f"vmclk mclk_source 0 pulse(0 {vdd} 1.2u 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})",
+        f"vmclk mclk_source 0 pulse(0 {vdd} {MCLK_START:.4e} 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})",
         "rmclk mclk_source mclk 200",
         f"vreset reset_source 0 pwl(0 0 {release:.4e} 0 {release + 5e-9:.4e} {vdd})",
         "rreset reset_source rst_n 1k",
@@ -57,7 +74,7 @@ def sources(vdd, code, release, reference=2e-6):
     return lines
 
 
-def logic(vdd, words="wp4 wp3 wp2 wp1 wp0 wn4 wn3 wn2 wn1 wn0"):
+def logic(vdd, words=WORDS):
     """The logic through d_cosim; clock and reset bridges have one threshold so no x reaches Icarus.
 
     The sampler words reach the logic 1 ns late. A sampler output moves a few hundred ps after its
@@ -72,9 +89,9 @@ def logic(vdd, words="wp4 wp3 wp2 wp1 wp0 wn4 wn3 wn2 wn1 wn0"):
         "cload_d8 d8 0 5f",
         "abridge_clock [clk_ss mclk rst_n d8 test_en] [dclk_ss dmclk drst_n dd8 dtest_en] bridge_clock",
         f".model bridge_clock adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
-        f"abridge_words [{words}] [dwp4 dwp3 dwp2 dwp1 dwp0 dwn4 dwn3 dwn2 dwn1 dwn0] bridge_words",
+        f"abridge_words [{words}] [{' '.join('d' + word for word in WORDS.split())}] bridge_words",
         f".model bridge_words adc_bridge in_low={half} in_high={half} rise_delay=1n fall_delay=1n",
-        "alogic [dclk_ss dmclk drst_n dd8 dtest_en dwp4 dwp3 dwp2 dwp1 dwp0 dwn4 dwn3 dwn2 dwn1 dwn0]"
+        f"alogic [dclk_ss dmclk drst_n dd8 dtest_en {' '.join('d' + word for word in WORDS.split())}]"
         " [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0"
         " dstrobe dsdo] null logic_model",
         '.model logic_model d_cosim simulation="ivlng" sim_args=["logic.vvp"]',
@@ -108,7 +125,7 @@ def run_deck(folder, name, body, header, netlist, minutes):
 
 
 def read_log(folder):
-    """The logic's per-edge log: time, advance_p, advance_n, valid, frame, late, edges, dout."""
+    """The logic's per-edge log: time, advance_p, advance_n, valid, frame, late, edges, dout, word_p, word_n."""
     path = folder / "cosim.log"
     if not path.exists():
         raise BenchError("the logic wrote no log, so d_cosim did not run")
@@ -117,7 +134,7 @@ def read_log(folder):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 8:
+        if len(words) != 10:
             raise BenchError(f"cosim.log line {number} is garbled: {line!r}")
         try:
             rows.append([float(words[0])] + [float(word) for word in words[1:]])
@@ -132,13 +149,13 @@ def code_passes(folder, conditions, code):
     """Eight master periods of the clock generator at one code; the logic's late flag and edge counts decide."""
     stop = 1.2e-6 + SEARCH_PERIODS * PERIOD
     # Without cm_bias beside it, the IDAC gets its half of the 2 uA reference alone.
-    body = sources(conditions["vdd"], code, 1e-6, reference=1e-6) + logic(conditions["vdd"], " ".join(["vss"] * 10)) + [
+    body = sources(conditions["vdd"], code, 1e-6, reference=1e-6) + logic(conditions["vdd"], " ".join(["vss"] * 12)) + [
         "vss vss 0 0",
         "xclock vdd ibias mclk code4 code3 code2 code1 code0 clk_ss d8 vss clock",
-        "* ten sampler clock inputs",
-        *[f"xload{k} vdd vss clk_ss load_q{k} vss sampler" for k in range(10)],
-        *[f"cload_q{k} load_q{k} 0 10f" for k in range(10)],
-        ".options klu",
+        "* twelve sampler clock inputs",
+        *[f"xload{k} vdd vss clk_ss load_q{k} vss sampler" for k in range(12)],
+        *[f"cload_q{k} load_q{k} 0 10f" for k in range(12)],
+        f".options {SEARCH_OPTIONS}",
         ".save v(clk_ss) v(d8) v(mclk)",
         f".tran 1n {stop:.4e}",
         ".control", "set filetype=binary", "run", f"write search{code}.raw v(clk_ss) v(mclk) v(d8)", "quit", ".endc",
@@ -177,10 +194,8 @@ def search(folder, conditions):
 
     A higher code means more current and a shorter delay, so codes pass from some code upward.
     """
-    passing = {31: code_passes(folder, conditions, 31)[0]}
-    if not passing[31]:
-        raise BenchError("no delay-line code passes: the part fails")
-    failing, slowest = -1, 31
+    passing = {}
+    failing, slowest = -1, 2 ** CODE_BITS
     while slowest - failing > 1:
         middle = (failing + slowest) // 2
         passing[middle] = code_passes(folder, conditions, middle)[0]
@@ -188,6 +203,8 @@ def search(folder, conditions):
             slowest = middle
         else:
             failing = middle
+    if slowest == 2 ** CODE_BITS:
+        raise BenchError("no delay-line code passes: the part fails")
     chosen = min(slowest + 2, 31)
     if chosen not in passing:
         passing[chosen] = code_passes(folder, conditions, chosen)[0]
@@ -197,47 +214,79 @@ def search(folder, conditions):
     return chosen
 
 
-def stimulus():
+def steps():
+    """DC steps of the stimulus as (first, last) master periods after its start, and their levels.
+
+    A short slice (CHANNEL_PERIODS below 30) has three equal steps and no ramp.
+    """
+    if PERIODS < 30:
+        third = PERIODS / 3
+        return [(0, third, 1), (third, 2 * third, -1), (2 * third, PERIODS, 0)]
+    return [(0, 15, 1), (15, 30, -1), (30, 45, 0)]
+
+
+def release_time(folder, code, vdd):
+    """Reset release 30 ns after the last sampling edge before a long gap, at or after SETTLE.
+
+    The clock generator runs the same way in the search and in the channel run, so the search's
+    waveform gives the phase of that edge within the master period. A release in the long gap
+    leaves the samplers' last word from reset waiting for the logic, which must not read it.
+    """
+    vectors = rawfile.read(folder / f"search{code}.raw")
+    time = vectors["time"]
+    rising = phase_count.rising_edges(time, vectors["v(clk_ss)"], vdd / 2)
+    rising = rising[rising > MCLK_START + 2 * PERIOD]
+    gaps = np.diff(rising)
+    if len(gaps) < 8:
+        raise BenchError(f"only {len(rising)} clk_ss edges in the search run at code {code}")
+    phase = (rising[np.argmax(gaps)] - MCLK_START) % PERIOD
+    periods = np.ceil((SETTLE - MCLK_START - phase - RELEASE_AFTER_EDGE) / PERIOD)
+    return MCLK_START + phase + periods * PERIOD + RELEASE_AFTER_EDGE
+
+
+def stimulus(release):
     """Differential input at the MEMS sources: DC steps to +-full scale, then a slow ramp.
 
     The source is scaled for the capacitive divider of the MEMS and the input pin, which the
     bench then measures at the pins.
     """
-    start = RELEASE + 2 * PERIOD
+    start = release + 2 * PERIOD
     level = FULL_SCALE / 2 * INPUT_DIVIDER
     edge = 10e-9
-    points = [(0, 0), (start, 0), (start + edge, level), (start + 15 * PERIOD, level),
-              (start + 15 * PERIOD + edge, -level), (start + 30 * PERIOD, -level),
-              (start + 30 * PERIOD + edge, 0), (start + 45 * PERIOD, 0),
-              (start + 50 * PERIOD, -level), (start + PERIODS * PERIOD, level)]
+    points = [(0, 0), (start, 0)]
+    for first, last, sign in steps():
+        points += [(start + first * PERIOD + edge, sign * level), (start + last * PERIOD, sign * level)]
+    if PERIODS >= 30:
+        points += [(start + 50 * PERIOD, -level), (start + PERIODS * PERIOD, level)]
     plus = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
     minus = " ".join(f"{t:.6e} {-v:.6e}" for t, v in points)
     return [f"vmems_p mems_p 0 pwl({plus})", f"vmems_n mems_n 0 pwl({minus})",
             f"cmems_p mems_p inp {MEMS_FARAD}", f"cmems_n mems_n inn {MEMS_FARAD}"], start
 
 
-def channel(folder, conditions, code):
+def channel(folder, conditions, code, settings, release):
     vdd = conditions["vdd"]
-    drive, start = stimulus()
+    drive, start = stimulus(release)
     stop = start + PERIODS * PERIOD
     rings = [f"v(xchannel.{ring}{side}{k})" for ring in "pn" for side in "pn" for k in range(8)]
     rings += [f"v(xchannel.xreadout.t{ring}{k})" for ring in "pn" for k in range(8)]
-    body = sources(vdd, code, RELEASE) + logic(vdd) + drive + [
+    rings += [f"v({node})" for pair in EXTENSIONS for node in pair]
+    body = sources(vdd, code, release) + logic(vdd) + drive + [
         "vss vss 0 0",
         "xchannel vdd inp inn ibias mclk rst_n code4 code3 code2 code1 code0 clk_ss d8",
-        "+ wp4 wp3 wp2 wp1 wp0 wn4 wn3 wn2 wn1 wn0 vss channel",
-        *[f"cload_w{ring}{k} w{ring}{k} 0 10f" for ring in "pn" for k in range(5)],
+        f"+ {WORDS} vss channel",
+        *[f"cload_{word} {word} 0 10f" for word in WORDS.split()],
         # The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
-        # This run checks counting, not linearity, so a looser reltol buys a 2.7x shorter run.
-        ".options klu gmin=1e-15 reltol=5e-3",
+        # The run's tolerances and step limit come from the slices in the design notes.
+        f".options klu gmin=1e-15 {settings['options']}",
         f".save v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
-        f".tran 2n {stop:.6e}",
+        f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",
         # .save keeps par() nodes out, so the gate offsets are taken from plain node voltages
         *[f".meas tran {name} find v({node}) at={start - 10e-9:.6e}"
           for name, node in (("gate_p", "inp"), ("gate_n", "inn"), ("vcm", "xchannel.xcore.xbias.vcm"))],
         ".control", "set filetype=binary", "run",
         f"write channel.raw v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
-        "quit", ".endc",
+        "rusage all", "quit", ".endc",
     ]
     text = run_deck(folder, "channel", body, conditions["header"], conditions["netlist"], int(os.environ.get("CHANNEL_MINUTES", "170")))
     found = {}
@@ -252,7 +301,28 @@ def channel(folder, conditions, code):
     return offsets, start
 
 
-def agreement(folder, vdd, start):
+def toggle_checks(vectors, vdd, release):
+    """Extension toggles that follow no rising edge at their flip-flop's clock pin within 2 ns, and
+    rising clock edges after the release that no toggle follows within 2 ns.
+
+    The simulator has been seen to flip a kit flip-flop's state at a loose time step, and to leave
+    it unflipped at a clean clock edge; the decoder reads either as a 16-step error, so any such
+    event voids the run.
+    """
+    time, spurious, missed = vectors["time"], 0, 0
+    for output, clock in EXTENSIONS:
+        found = toggles.spurious(time, vectors[f"v({clock})"], vectors[f"v({output})"], vdd / 2, TOGGLE_WINDOW)
+        lost = toggles.missed(time, vectors[f"v({clock})"], vectors[f"v({output})"], vdd / 2, TOGGLE_WINDOW,
+                              after=release + 20e-9)
+        for instant in found[:3]:
+            print(f"spurious toggle of {output} at {instant * 1e9:.2f} ns")
+        for instant in lost[:3]:
+            print(f"no toggle of {output} after its clock edge at {instant * 1e9:.2f} ns")
+        spurious, missed = spurious + len(found), missed + len(lost)
+    return spurious, missed
+
+
+def agreement(folder, vdd, release, start):
     vectors = rawfile.read(folder / "channel.raw")
     time = vectors["time"]
     edges = phase_count.rising_edges(time, vectors["v(clk_ss)"], vdd / 2)
@@ -261,7 +331,7 @@ def agreement(folder, vdd, start):
     # so log line k holds the advance of the sample taken two edges before.
     latency = 2
     # Before reset release the clock generator is still starting and may glitch.
-    log = log[log[:, 0] * 1e-9 > RELEASE]
+    log = log[log[:, 0] * 1e-9 > release]
     logged = log[:, 0] * 1e-9
     index = np.array([np.argmin(np.abs(edges - t)) for t in logged])
     if np.max(np.abs(edges[index] - logged)) > 2e-9 or len(set(index)) != len(index):
@@ -272,8 +342,8 @@ def agreement(folder, vdd, start):
         raise BenchError(f"only {len(valid)} decoded samples after the stimulus starts")
     sample_times = edges[index[valid] - latency]
     difference = vectors["v(inp)"] - vectors["v(inn)"]
-    for name, first, last in (("pin_plus_mv", 2, 15), ("pin_minus_mv", 17, 30)):
-        window = (time > start + first * PERIOD) & (time < start + last * PERIOD)
+    for (first, last, sign), name in zip(steps()[:2], ("pin_plus_mv", "pin_minus_mv")):
+        window = (time > start + (first + 0.2 * (last - first)) * PERIOD) & (time < start + last * PERIOD)
         print(f"{name} = {1e3 * np.mean(difference[window]):.2f}")
     # The level shifters report each ring crossing some 10 ns late, so the readout sees the ring
     # as it was that long before the sampling edge. Their delay is measured here from the ring and
@@ -284,36 +354,61 @@ def agreement(folder, vdd, start):
         pairs = [(vectors[f"v(xchannel.{ring}p{k})"], vectors[f"v(xchannel.{ring}n{k})"]) for k in range(8)]
         outputs = [vectors[f"v(xchannel.xreadout.t{ring}{k})"] - vdd / 2 for k in range(8)]
         delay = phase_count.readout_delay(time, pairs, outputs)
-        steps = phase_count.step_times(time, pairs)
-        raw_error, _ = phase_count.compare(log[valid, column], phase_count.count_at(steps, sample_times))
-        counts = phase_count.count_at(steps, sample_times - delay)
+        ring_steps = phase_count.step_times(time, pairs)
+        raw_error, _ = phase_count.compare(log[valid, column], phase_count.count_at(ring_steps, sample_times))
+        counts = phase_count.count_at(ring_steps, sample_times - delay)
         error, slips = phase_count.compare(log[valid, column], counts)
         print(f"ring_{ring}_readout_delay_ns = {delay * 1e9:.3f}")
         print(f"ring_{ring}_error_at_edge_lsb = {raw_error:.3f}")
         print(f"ring_{ring}_error_lsb = {error:.3f}")
         print(f"ring_{ring}_steps = {counts[-1] - counts[0]}")
+        for (first, last, sign), name in zip(steps(), ("plus", "minus", "zero")):
+            window = ring_steps[(ring_steps > start + first * PERIOD + 100e-9) & (ring_steps < start + last * PERIOD)]
+            if len(window) < 17:
+                raise BenchError(f"ring {ring} made {len(window)} steps on the {name} step")
+            print(f"ring_{ring}_{name}_mhz = {(len(window) - 1) / (window[-1] - window[0]) / 16e6:.4f}")
         worst, missed = max(worst, error), missed + slips
-    return worst, missed
+    return worst, missed, toggle_checks(vectors, vdd, release)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     conditions = corner()
     folder = conditions["dir"]
+    settings = SETTINGS[os.environ.get("CHANNEL_SETTINGS", "run")]
     compile_logic(folder)
-    code = search(folder, conditions)
+    # A slice for the design notes may reuse the code that the search chose in its partner run.
+    if "CHANNEL_CODE" in os.environ:
+        code = int(os.environ["CHANNEL_CODE"])
+        code_passes(folder, conditions, code)
+    else:
+        code = search(folder, conditions)
     tau, shortest, gap = clock_figures(folder, code, conditions["vdd"])
     print(f"code = {code}")
     print(f"tau_ns = {tau * 1e9:.3f}")
     print(f"clk_ss_min_pulse_ns = {shortest * 1e9:.3f}")
     print(f"clk_ss_max_gap_ns = {gap * 1e9:.3f}")
-    offsets, start = channel(folder, conditions, code)
+    release = release_time(folder, code, conditions["vdd"])
+    print(f"release_us = {release * 1e6:.4f}")
+    search_cpu = cpu_seconds()
+    print(f"search_cpu_seconds = {search_cpu:.0f}")
+    offsets, start = channel(folder, conditions, code, settings, release)
+    print(f"run_cpu_seconds = {cpu_seconds() - search_cpu:.0f}")
     if max(abs(value) for value in offsets) > 2:
         raise BenchError(f"gate minus vcm is {max(map(abs, offsets)):.2f} mV before the stimulus, above 2 mV")
-    error, missed = agreement(folder, conditions["vdd"], start)
+    error, missed, (spurious, unanswered) = agreement(folder, conditions["vdd"], release, start)
+    print(f"spurious_toggles = {spurious}")
+    print(f"missed_toggles = {unanswered}")
     print(f"code_error_lsb = {error:.3f}")
     print(f"missed_cycles = {missed}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
+    if spurious or unanswered:
+        raise BenchError(f"{spurious} extension toggles follow no clock edge and {unanswered} clock edges no toggle,"
+                         " so the run can't be trusted")
 
 
 if __name__ == "__main__":
