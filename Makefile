@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches and script tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists logic channel test script-tests signoff
+.PHONY: all netlists logic channel slices crossed test script-tests decoder-tests signoff
 
 all: netlists logic $(VENV)/.done
 
@@ -40,8 +40,35 @@ build/logic/pintail_logic.vvp: $(RTL) tb/channel_cosim.sv
 channel: all
 	signoff sim signoff/pintail.toml channel --corner $(CORNER)
 
+# The channel run's settings against a tight reference on 6-period slices at tt and slow, four
+# runs side by side for about an hour; outside CI, recorded in doc/design_notes.rst
+SLICE_CORNERS := tt slow
+slices: all
+	@mkdir -p build/slices
+	@for corner in $(SLICE_CORNERS); do for settings in run reference; do \
+	  CHANNEL_PERIODS=6 CHANNEL_SETTINGS=$$settings signoff sim signoff/pintail.toml channel --corner $$corner -j 1 \
+	    --out build/slices/$${corner}_$$settings > build/slices/$${corner}_$$settings.out 2>&1 & \
+	done; done; wait
+	@for corner in $(SLICE_CORNERS); do echo "== $$corner"; \
+	  python3 benches/compare_slices.py build/slices/$${corner}_run build/slices/$${corner}_reference || exit 1; \
+	done
+
+# Crossed corners, run once outside CI and recorded in doc/crossed_corners.rst
+CROSSED_CORNERS := ff_1v5_hot,ss_1v98_cold,sf_1v5_cold,sf_1v5_hot,fs_1v5_cold,fs_1v5_hot,ss_lowrc,ff_highrc
+crossed: all
+	signoff sim tests/cases/crossed.toml startup curve --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/core
+	signoff sim tests/cases/crossed.toml code_hold --corner sf_1v5_cold,fs_1v5_cold -j 2 --out build/crossed/code_hold
+	signoff sim tests/cases/crossed.toml code_search --corner sf_1v5_cold -j 1 --out build/crossed/code_search
+
 script-tests: $(VENV)/.done
 	python3 -m pytest -q tests
+
+# self-checking cases of the ring decoder, Icarus only; a failing case fails the target unless
+# tests/cases/decoder_misses lists it
+decoder-tests:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/decoder_cases.vvp $(RTL) tb/decoder_cases.sv
+	bash tests/decoder_cases.sh build/logic/decoder_cases.vvp build/logic/decoder_cases.log tests/cases/decoder_misses
 
 signoff: all
 	@for config in signoff/*.toml; do \
@@ -49,7 +76,8 @@ signoff: all
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-# the tests: measurement scripts, the open items, then sign-off of every configuration
+# the tests: measurement scripts, the decoder cases, the open items, then sign-off of every configuration
 test: script-tests
+	$(MAKE) decoder-tests
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	$(MAKE) signoff

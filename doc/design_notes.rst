@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while the first cut was designed, each with its cause and the fix. Figures come from
+Failures met while the channel was designed, each with its cause and the fix. Figures come from
 schematic simulations in ngspice at the corner named.
 
 Transconductor and bias
@@ -163,3 +163,118 @@ Planted fault not rebuilt
    The ring's netlist holds its stage sub-schematic, but the Makefile rule depended on the ring's
    own schematic only, so the patched stage never reached the netlist and the startup fault went
    uncaught in the local CI run. Every netlist now depends on every schematic.
+
+Readout revision
+----------------
+
+Extension parity read at its toggle
+   The first decoder read one extension flip-flop and, near its toggle point, picked the advance
+   nearer to the same slot's advance one master period earlier. A wrong pick stayed alive for tens
+   of periods, and the rule could not serve a ring with four times the Kvco. The encoder now has a
+   second flip-flop (ext_f) clocked by stage 7's complement, half a ring cycle from ext_r. The
+   decoder reads ext_f for b from 4 to 11 and ext_r xor g3 elsewhere, learns the constant between
+   the two once after reset, and keeps no history. Each flip-flop clock has its own buf_2 after the
+   first buffer of its chain, so the sampler's load stays on g3 and both level-shifter outputs of
+   stage 7 see one buf_1 input.
+
+Seed window with no margin
+   The decoder's directed cases showed that learning the constant at b 2 to 5 and 10 to 13 is right
+   for exactly two steps of flip-flop skew and wrong for three, and a wrong constant is kept until
+   the next reset. The constant is now learned only at b 3, 4, 11 and 12, three steps from either
+   toggle. Seeding can then take a few more edges (at most 14 in the cases with 6 and 12 MHz rings),
+   so the reset case allows three master periods.
+
+Code search too costly
+   Seven clock-generator runs at reltol 1e-3 took 1,001 to 1,137 CPU seconds per corner on the
+   6-period slices, more than half of the channel's CPU aim. Device bypass alone gave the same late
+   flags and edge counts on code 10 at the slow corner, edge spacings within 0.2 ns and the same
+   shortest pulse within 0.02 ns, in 114 against 167 CPU seconds. The bisection also no longer
+   starts with a run of code 31. The search took 687 and 765 CPU seconds at slow and tt after both
+   changes, with the same codes as before (10 and 9).
+
+Extension flip-flops at loose tolerances
+   The channel run cannot afford the tolerances of the other benches, and a kit flip-flop is where
+   a loose setting breaks first. We compared 6-period slices (three DC steps of two master periods
+   at +full scale, -full scale and zero) against a reference at reltol 1e-4 with a 0.2 ns step
+   limit, at the same code and release instant, with ``benches/compare_slices.py``. Device bypass
+   (``bypass=1 vntol=1e-4 abstol=1e-10``) with reltol 1e-2 left an extension flip-flop unflipped
+   at a clean clock edge at the slow corner (ext_f of ring n at 4,422 ns, 129 LSB of code error)
+   and flipped one without a clock edge at tt (ext_f of ring n at 4,115 ns). Trapezoidal
+   integration also rang at every edge there (the clock pin overshot to 1.88 V at 1.8 V), so a
+   whole chain of t7, two buffers and the flip-flop switched inside one 0.5 ns step. Without
+   bypass, reltol 1e-2 still missed a toggle at the slow corner. With bypass the flip-flops
+   behaved at reltol 5e-3 and 2e-3 and with gear integration at 1e-2, but the ring frequencies
+   were off by 1.3 to 1.7% and the input pins drifted by 6 to 10 mV, because bypass skips the
+   small currents on the high-ohmic gates. The channel run now uses reltol 5e-3 with a 0.5 ns
+   step limit and no bypass. The bench also counts clock edges after the release that no toggle
+   follows within 2 ns (missed_toggles), besides toggles that follow no clock edge, and a toggle
+   counts as following its clock edge when both cross in the same time step.
+
+   .. list-table:: Slow corner, code 10, 6-period slice against the reference
+      :header-rows: 1
+
+      * - Settings
+        - Edges differing (of 58)
+        - Ring frequency difference
+        - Code error
+        - Flip-flop events
+        - Run CPU (s)
+      * - reltol 1e-4, 0.2 ns (reference)
+        - (reference)
+        - (reference)
+        - 1 LSB
+        - none
+        - 3,249
+      * - reltol 1e-3 to the stimulus, then 1e-2 with bypass
+        - 23
+        - 5.3%
+        - 129 LSB
+        - one missed toggle
+        - 905
+      * - same, then 5e-3 with bypass
+        - 26
+        - 1.3%
+        - 1 LSB
+        - none
+        - 924
+      * - same, then 2e-3 with bypass
+        - 16
+        - 1.5%
+        - 1 LSB
+        - none
+        - 1,017
+      * - same, then 1e-2 with bypass and gear
+        - 16
+        - 1.7%
+        - 1 LSB
+        - none
+        - 971
+      * - same, then 1e-2 without bypass
+        - 11
+        - 0.014%
+        - 113 LSB
+        - one missed toggle
+        - 949
+      * - same, then 1e-2 with gear, no bypass
+        - 14
+        - 0.025%
+        - 1 LSB
+        - none
+        - 1,028
+      * - same, then 5e-3, no bypass
+        - 2
+        - 0.010%
+        - 1 LSB
+        - none
+        - 981
+      * - reltol 5e-3 throughout, no bypass (chosen)
+        - 2
+        - 0.010%
+        - 1 LSB
+        - none
+        - 584
+
+   The two edges that differ with the chosen settings are the last two of the slice, where one
+   ring step that fell within a fraction of a nanosecond of a sampling edge moved to the next
+   edge (advances 5 and 3 against 4 and 4). The reference's gate offset was -0.037 mV and the
+   chosen run's -0.043 mV. The CPU figures come from runs side by side on eight cores.

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked
 concrete cases through it by hand (edge timing, headroom, budgets, logic sequences) and reported
-only faults they could show. A second reading of the plan added four cases (R2-1 to R2-4). Each
-finding below names the test or run that covers it; "open" means the covering part is not built
-yet and the item stands in ``signoff/pending``.
+only faults they could show. A second reading of the plan added four cases (R2-1 to R2-4), and a
+reading of the first cut's netlists and waveforms added five more (R3-1 to R3-5). Each finding
+below names the test or run that covers it; "open" means the covering part is not built yet and
+the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +22,10 @@ yet and the item stands in ``signoff/pending``.
        Gray bits gives constant bits, and the decoder reads 0 or 16 steps per edge where the
        truth is 3.9.
      - serious
-     - Four XOR2 fold one output of each stage, in ring order, into g[3:0]; a toggle flip-flop
-       on g3 is the extension. Five bits per ring are sampled.
-     - ``channel`` bench, rows function_typical and code_agreement
+     - Four XOR2 fold one output of each stage, in ring order, into g[3:0]. Two toggle
+       flip-flops, half a cycle apart, carry the extension (R3-2). Six bits per ring are sampled.
+     - ``channel`` bench, rows function_typical and code_agreement; the Johnson case of
+       ``make decoder-tests``
    * - DR-2
      - Edges per period are eight for any buffer delay, so an edge count cannot select the
        delay-line code. Two codes faster than code 0 lands near a pulse collision.
@@ -56,7 +58,7 @@ yet and the item stands in ``signoff/pending``.
        window is a whole cycle off at the next sample.
      - serious
      - The decoder keeps the resolved position (b and resolved parity) as its state.
-     - ``channel`` bench (code_agreement); directed case of the logic bench (open)
+     - ``channel`` bench (code_agreement); extension skew cases of ``make decoder-tests``
    * - DR-7
      - The channel run exceeds the 30-minute default time-out of a command bench.
      - serious
@@ -83,7 +85,7 @@ yet and the item stands in ``signoff/pending``.
      - First sample after reset.
      - minor
      - It seeds the decoder and adds nothing.
-     - ``channel`` bench; reset case of the logic bench (open)
+     - ``channel`` bench; reset cases of ``make decoder-tests``
    * - minor
      - Headroom of the input pfet at 1.5 V, ss, -20 C.
      - minor
@@ -170,3 +172,51 @@ yet and the item stands in ``signoff/pending``.
        clock generator runs at the supply and temperature extremes, requiring eight edges per
        period and a minimum clk_ss pulse width.
      - ``code_hold`` bench
+   * - R3-1
+     - At reltol 5e-3 with device bypass and a 1 ns step limit, ngspice accepted a time point at
+       which an extension flip-flop's output flipped while its clock had not moved. Each false
+       toggle is a 16-step error in the decoded count.
+     - serious
+     - The channel run's tolerances and step limit were chosen on 6-period slices at tt and slow
+       against a tight reference run (same decoded words, same ring frequencies). The bench
+       counts extension toggles that follow no rising edge at the flip-flop's clock pin within
+       2 ns and fails when there is one.
+     - ``channel`` bench figure spurious_toggles at every corner; slice comparison in the design
+       notes
+   * - R3-2
+     - The first decoder picked the advance nearest to the same slot's advance one master period
+       earlier. That holds only while a slot's advance moves by less than 8 steps per period,
+       which four times the Kvco breaks, and a wrong pick stays alive for tens of periods.
+     - serious
+     - A second extension flip-flop toggles on tb7, half a cycle from the first. The parity is
+       read from ext_f for b from 4 to 11 and from ext_r xor g3 elsewhere, each at least four
+       steps from its toggle. The constant between them is learned once after reset. No history
+       is kept.
+     - ``make decoder-tests`` (extension skew of two steps in both orders, advances up to 31
+       steps); ``channel`` bench
+   * - R3-3
+     - In batch mode ngspice runs a deck's analysis a second time after a control block that
+       does not end with ``quit``.
+     - serious
+     - Every control block ends with ``quit``.
+     - the CPU figures that CI prints
+   * - R3-4
+     - The channel bench took 4,485 / 3,446 / 4,363 CPU seconds (tt, slow, fast) and CI 92
+       minutes on 8 cores.
+     - serious
+     - reltol 5e-3 and a 0.5 ns step limit for the channel, device bypass for the code search,
+       and one search run fewer, each proven on slices as in R3-1. Device bypass in the channel
+       run was rejected because it moved the ring frequencies by over 1%. The bench prints the CPU
+       of the code search and of the run apart.
+     - ``channel`` bench figures search_cpu_seconds, run_cpu_seconds and cpu_seconds; CI wall
+       time in the README
+   * - R3-5
+     - The logic registers the sampler words one edge late, so after an asynchronous release
+       its first word may have been captured in reset. If the ring passed position 8 in reset,
+       the learned constant is wrong and the ring reads three times its rate until the next
+       reset.
+     - serious
+     - rst_n reaches the logic through two clk_ss flip-flops while the extension flip-flops
+       take the raw rst_n, so the first word the decoder reads was captured after the release.
+     - reset cases of ``make decoder-tests``, including a release 30 ns after a sampling edge in
+       the long gap
