@@ -26,10 +26,11 @@ CODE_BITS = 5
 WORDS = "wp5 wp4 wp3 wp2 wp1 wp0 wn5 wn4 wn3 wn2 wn1 wn0"
 
 # Transient settings of the channel run. "run" is what the bench uses; "reference" is the tight
-# run that the slices in the design notes compare it with (CHANNEL_SETTINGS=reference). Device
-# bypass and a reltol of 1e-2 were tried and are not used: see the design notes.
+# run that the slices in the design notes compare it with (CHANNEL_SETTINGS=reference). At
+# reltol 5e-3 the kit flip-flops flip on their own unless trtol is 1, and device bypass moves
+# the ring frequencies by over 1%: see the design notes.
 SETTINGS = {
-    "run": {"options": "reltol=5e-3", "step": 0.5e-9},
+    "run": {"options": "reltol=5e-3 trtol=1", "step": 0.5e-9},
     "reference": {"options": "reltol=1e-4", "step": 0.2e-9},
 }
 SEARCH_OPTIONS = "klu bypass=1"

@@ -23,9 +23,11 @@ def main(run, reference, release_us=None):
     logs = [np.loadtxt(folder / "cosim.log", ndmin=2) for folder in (run, reference)]
     # runs made before the bench printed its release instant name it on the command line
     release_ns = 1e3 * (float(release_us) if release_us else slices.printed(texts[0], "release_us")["release_us"])
-    compared, differ = slices.compare_words(logs[0], logs[1], release_ns)
+    compared, differ, running, shift = slices.compare_words(logs[0], logs[1], release_ns)
     print(f"edges_compared = {compared}")
     print(f"edges_differing = {differ}")
+    print(f"running_count_difference_lsb = {running}")
+    print(f"edge_shift_ns = {shift:.3f}")
     print(f"ring_frequency_difference_pct = {100 * slices.frequency_difference(*texts):.4f}")
     for label, text in zip(("run", "reference"), texts):
         for name, value in slices.printed(text, r"run_cpu_seconds|code_error_lsb|missed_cycles|spurious_toggles|code").items():

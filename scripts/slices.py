@@ -18,9 +18,14 @@ def decoded(log, release_ns):
 
 
 def compare_words(first, second, release_ns, tolerance_ns=2.0):
-    """Edges compared and edges whose decoded advances differ, for two logs of the same slice.
+    """Edges compared, edges whose decoded advances differ, the largest difference of the running
+    decoded count of either ring, and the largest shift of a sampling edge, for two logs of the
+    same slice.
 
-    Edges are paired by time; a sampling edge missing from either run counts as a difference.
+    Edges are paired by time; a sampling edge missing from either run counts as a difference. A
+    ring step that falls a fraction of a nanosecond from a sampling edge may be taken at that edge
+    in one run and at the next in the other, which changes two words but leaves the running count
+    within one step.
     """
     time_a, p_a, n_a = decoded(first, release_ns)
     time_b, p_b, n_b = decoded(second, release_ns)
@@ -29,7 +34,12 @@ def compare_words(first, second, release_ns, tolerance_ns=2.0):
     paired = np.abs(time_b[nearest] - time_a) <= tolerance_ns
     differ = np.count_nonzero(~paired) + abs(len(time_a) - len(time_b))
     differ += np.count_nonzero((p_a[paired] != p_b[nearest[paired]]) | (n_a[paired] != n_b[nearest[paired]]))
-    return int(np.count_nonzero(paired)), int(differ)
+    if not np.any(paired) or not np.all(np.diff(nearest[paired]) == 1):
+        raise PhaseError("the two runs' sampling edges do not pair one to one")
+    running = max(int(np.max(np.abs(np.cumsum(a[paired]) - np.cumsum(b[nearest[paired]]))))
+                  for a, b in ((p_a, p_b), (n_a, n_b)))
+    shift = float(np.max(np.abs(time_b[nearest[paired]] - time_a[paired])))
+    return int(np.count_nonzero(paired)), int(differ), running, shift
 
 
 def printed(text, pattern):

@@ -13,14 +13,20 @@ TIMES = 3000 + 40.0 * np.arange(20)
 
 def test_identical_runs_agree():
     first = log(TIMES, [4] * 20, [3] * 20)
-    assert slices.compare_words(first, first.copy(), 2900) == (20, 0)
+    assert slices.compare_words(first, first.copy(), 2900) == (20, 0, 0, 0.0)
 
 
 def test_one_changed_advance_and_a_shifted_edge():
     first = log(TIMES, [4] * 20, [3] * 20)
     second = log(TIMES + 0.5, [4] * 19 + [20], [3] * 20)
-    assert slices.compare_words(first, second, 2900) == (20, 1)
-    assert slices.compare_words(second, first, 2900) == (20, 1)
+    assert slices.compare_words(first, second, 2900) == (20, 1, 16, 0.5)
+    assert slices.compare_words(second, first, 2900) == (20, 1, 16, 0.5)
+
+
+def test_step_moved_to_the_next_edge_keeps_the_running_count():
+    first = log(TIMES, [4] * 20, [3] * 20)
+    second = log(TIMES, [4] * 10 + [5, 3] + [4] * 8, [3] * 20)
+    assert slices.compare_words(first, second, 2900)[1:3] == (2, 1)
 
 
 def test_missing_edge_counts():
