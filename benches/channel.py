@@ -26,11 +26,14 @@ CODE_BITS = 5
 WORDS = "wp5 wp4 wp3 wp2 wp1 wp0 wn5 wn4 wn3 wn2 wn1 wn0"
 
 # Transient settings of the channel run. "run" is what the bench uses; "reference" is the tight
-# run that the slices in the design notes compare it with (CHANNEL_SETTINGS=reference). At
-# reltol 5e-3 the kit flip-flops flip on their own unless trtol is 1, and device bypass moves
-# the ring frequencies by over 1%: see the design notes.
+# run that the slices in the design notes compare it with (CHANNEL_SETTINGS=reference). At a
+# 0.5 ns step limit the kit flip-flops are flipped by the simulator at any reltol that fits CI,
+# and a 0.25 ns limit that keeps them right would take about 100 CPU minutes a corner. Until that
+# is solved the run adds device bypass, which cuts the CPU of the counting phase by about a third
+# and moves the ring frequencies by 1 to 2%; code agreement is still judged against the ring
+# phase of the same run. See the design notes.
 SETTINGS = {
-    "run": {"options": "reltol=5e-3 trtol=1", "step": 0.5e-9},
+    "run": {"options": "reltol=5e-3 trtol=1 bypass=1 vntol=1e-4 abstol=1e-10", "step": 0.5e-9},
     "reference": {"options": "reltol=1e-4", "step": 0.2e-9},
 }
 SEARCH_OPTIONS = "klu bypass=1"

@@ -332,6 +332,78 @@ Gate offset after the release at fs_1v5_hot
    the stronger switches leave the curve bench above 2 mV, a later release in the benches is the
    fallback.
 
+Fixes tried on a copy
+---------------------
+
+Both fixes below were simulated on a copy of the cells, outside CI, with ``signoff sim`` on the
+schematic and small decks of our own. They are not in the cells yet, because the channel bench
+has to be run again with them.
+
+The level shifter's limiter takes its gate from the cell's own input (a for the pull-up of x, ab
+for that of xb) in place of vss, with L = 1 um (W = 0.42 um), and the LVT inputs grow from
+W = 8 um to 24 um. The pull-up then fades as its input rises, which lowers the trip point, and is
+at full strength when the input is low, so the rising edge of the output stays fast. Each reset
+switch on the gates gets a minimum pfet_01v8 beside it (gate on rst_n, source and body on vcm),
+which carries the high vcm at 1.5 V and 85 C where the nfet has only 0.67 V of drive. The nfets
+and their dummy stay as they are.
+
+.. list-table:: Level-shifter trip point and margin to the ring's high level at full scale
+   :header-rows: 1
+
+   * - Corner
+     - Trip point now (V)
+     - Trip point with the fix (V)
+     - Margin now (mV)
+     - Margin with the fix (mV)
+   * - tt
+     - 0.484
+     - 0.430
+     - 69
+     - 123
+   * - slow
+     - 0.569
+     - 0.463
+     - 117
+     - 222
+   * - fast
+     - 0.296
+     - 0.271
+     - 155
+     - 180
+   * - fs_1v5_cold
+     - 0.578
+     - 0.477
+     - -18
+     - 83
+   * - fs_1v5_hot
+     - 0.440
+     - 0.394
+     - 39
+     - 84
+   * - ss_1v98_cold
+     - 0.598
+     - 0.535
+     - 88
+     - 151
+
+With the fix, every other crossing has at least 179 mV. The delay from ring crossing to output
+falls at rest (tt 9.6 to 7.8 ns for the rising output, fs_1v5_cold 34 to 7.5 ns), and the
+level shifters of the slower ring switch at fs_1v5_cold and full scale (11.2 and 17.0 ns). The
+wider input loads the ring, so its rest frequency falls by 4.5% (tt 6.055 to 5.779 MHz, slow
+4.80 to 4.59 MHz, fast 6.24 to 5.97 MHz) and Kvco by 3.8% at tt. Power at tt falls from 227.8 to
+223.6 uW.
+
+The gate offset after the release (curve bench) becomes -0.38 mV at fs_1v5_hot and stays within
+0.40 mV at every other corner and crossing, with a step of at most 0.14 mV at the release. The
+extra diffusion lowers each gate's resistance to vcm at ff, 85 C from 7.1e10 to 4.9e10 Ohm
+(.ac at 1 mHz), which raises the bias noise that the model will take in.
+
+HD3 with the fix stays within 1 dB at tt, slow and fast (-73.5, -69.8, -73.3 dBc). At
+sf_1v5_cold the curve bench prints -56.5 dBc, but timed over whole cycles the same run gives
+-84.1 dBc. The ring runs at 3.9 MHz there, so each step of the curve bench holds fewer than four
+cycles and the bench's step timing dominates. The curve bench must count whole cycles before
+that crossing can be trusted.
+
 Not run
 -------
 

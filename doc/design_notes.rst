@@ -186,7 +186,10 @@ Seed window with no margin
    for exactly two steps of flip-flop skew and wrong for three, and a wrong constant is kept until
    the next reset. The constant is now learned only at b 3, 4, 11 and 12, three steps from either
    toggle. Seeding can then take a few more edges (at most 14 in the cases with 6 and 12 MHz rings),
-   so the reset case allows three master periods.
+   so the reset case allows three master periods. Note that at rest the ring runs within about 1%
+   of twice the master rate, so the sampled positions nearly repeat every master period and can
+   miss the seed window for many periods. On the 6-period slice at the fast corner the positions
+   at rest were 8, 14, 1 and 5, and the decoder seeded only once the stimulus moved the rings.
 
 Code search too costly
    Seven clock-generator runs at reltol 1e-3 took 1,001 to 1,137 CPU seconds per corner on the
@@ -226,7 +229,18 @@ Extension flip-flops at loose tolerances
    a 0.5 ns limit. Scaled from the slices, the 100-period run would then take about 100 CPU
    minutes a corner besides the code search, and CI, which runs the three corners side by side,
    would come within minutes of its 120-minute limit, so the channel rows stay open with this
-   finding. The bench counts clock edges after the release that no toggle follows within 2 ns
+   finding.
+
+   The local CI run of this revision with reltol 5e-3, trtol 1 and a 0.5 ns step limit advanced
+   the tt channel run by only 0.36 us of simulated time per minute with the other benches
+   alongside, so the 100-period run alone would have taken about 105 minutes and CI, with its code
+   search and the planted fault after it, more than its 120. Until the flip-flop problem is solved,
+   CI runs the channel with device bypass added, which cut the counting phase's CPU by about a
+   third on the slow slices, and the bench's time limit is 95 minutes. Its code agreement is
+   still judged against the ring phase of the same run, but its ring frequencies are 1 to 2% off,
+   so that run can't serve model agreement.
+
+   The bench counts clock edges after the release that no toggle follows within 2 ns
    (missed_toggles), besides toggles that follow no clock edge, and a toggle counts as following
    its clock edge when both cross in the same time step. Any such event voids the run.
 

@@ -177,10 +177,11 @@ the item stands in ``signoff/pending``.
        which an extension flip-flop's output flipped while its clock had not moved. Each false
        toggle is a 16-step error in the decoded count.
      - serious
-     - The channel run's tolerances and step limit were chosen on 6-period slices at tt and slow
-       against a tight reference run (same decoded words, same ring frequencies). The bench
-       counts extension toggles that follow no rising edge at the flip-flop's clock pin within
-       2 ns and fails when there is one.
+     - The channel run's tolerances and step limit are chosen on 6-period slices at tt and slow
+       against a tight reference run (running decoded count, ring frequencies). The bench counts
+       extension toggles that follow no rising edge at the flip-flop's clock pin within 2 ns, and
+       clock edges that no toggle follows, and fails when there is one. Open: only a 0.25 ns step
+       limit was clean, and it does not fit CI yet.
      - ``channel`` bench figure spurious_toggles at every corner; slice comparison in the design
        notes
    * - R3-2
@@ -204,10 +205,10 @@ the item stands in ``signoff/pending``.
      - The channel bench took 4,485 / 3,446 / 4,363 CPU seconds (tt, slow, fast) and CI 92
        minutes on 8 cores.
      - serious
-     - reltol 5e-3 and a 0.5 ns step limit for the channel, device bypass for the code search,
-       and one search run fewer, each proven on slices as in R3-1. Device bypass in the channel
-       run was rejected because it moved the ring frequencies by over 1%. The bench prints the CPU
-       of the code search and of the run apart.
+     - Device bypass for the code search and one search run fewer, proven on slices as in R3-1.
+       The channel needs a 0.25 ns step limit to keep the kit flip-flops right, which does not
+       fit CI, so the channel rows are open and CI runs the channel with bypass and a 95-minute
+       limit. The bench prints the CPU of the code search and of the run apart.
      - ``channel`` bench figures search_cpu_seconds, run_cpu_seconds and cpu_seconds; CI wall
        time in the README
    * - R3-5
