@@ -28,13 +28,14 @@ WORDS = "wp5 wp4 wp3 wp2 wp1 wp0 wn5 wn4 wn3 wn2 wn1 wn0"
 # Transient settings of the channel run. "run" is what the bench uses; "reference" is the tight
 # run that the slices in the design notes compare it with (CHANNEL_SETTINGS=reference). At a
 # 0.5 ns step limit the kit flip-flops are flipped by the simulator at any reltol that fits CI,
-# and a 0.25 ns limit that keeps them right would take about 100 CPU minutes a corner. Until that
-# is solved the run adds device bypass, which cuts the CPU of the counting phase by about a third
-# and moves the ring frequencies by 1 to 2%; code agreement is still judged against the ring
-# phase of the same run. See the design notes.
+# and a 0.25 ns limit that keeps them right would take well over 100 minutes a corner. Until that
+# is solved the counting phase adds device bypass, which cuts its CPU by about a third and moves
+# the ring frequencies by 1 to 2%; code agreement is still judged against the ring phase of the
+# same run. Bypass starts only after the gate check, because it leaves the high-ohmic gates
+# several mV off while they settle. See the design notes.
 SETTINGS = {
-    "run": {"options": "reltol=5e-3 trtol=1 bypass=1 vntol=1e-4 abstol=1e-10", "step": 0.5e-9},
-    "reference": {"options": "reltol=1e-4", "step": 0.2e-9},
+    "run": {"settle": "reltol=5e-3 trtol=1", "count": "bypass=1 vntol=1e-4 abstol=1e-10", "step": 0.5e-9},
+    "reference": {"settle": "reltol=1e-4", "count": "reltol=1e-4", "step": 0.2e-9},
 }
 SEARCH_OPTIONS = "klu bypass=1"
 
@@ -282,13 +283,14 @@ def channel(folder, conditions, code, settings, release):
         *[f"cload_{word} {word} 0 10f" for word in WORDS.split()],
         # The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
         # The run's tolerances and step limit come from the slices in the design notes.
-        f".options klu gmin=1e-15 {settings['options']}",
+        f".options klu gmin=1e-15 {settings['settle']}",
         f".save v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
         f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",
         # .save keeps par() nodes out, so the gate offsets are taken from plain node voltages
         *[f".meas tran {name} find v({node}) at={start - 10e-9:.6e}"
           for name, node in (("gate_p", "inp"), ("gate_n", "inn"), ("vcm", "xchannel.xcore.xbias.vcm"))],
-        ".control", "set filetype=binary", "run",
+        ".control", "set filetype=binary",
+        f"stop when time > {start - 5e-9:.6e}", "run", "delete all", f"option {settings['count']}", "resume",
         f"write channel.raw v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
         "rusage all", "quit", ".endc",
     ]

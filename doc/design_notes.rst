@@ -235,10 +235,12 @@ Extension flip-flops at loose tolerances
    the tt channel run by only 0.36 us of simulated time per minute with the other benches
    alongside, so the 100-period run alone would have taken about 105 minutes and CI, with its code
    search and the planted fault after it, more than its 120. Until the flip-flop problem is solved,
-   CI runs the channel with device bypass added, which cut the counting phase's CPU by about a
-   third on the slow slices, and the bench's time limit is 95 minutes. Its code agreement is
-   still judged against the ring phase of the same run, but its ring frequencies are 1 to 2% off,
-   so that run can't serve model agreement.
+   CI runs the channel with device bypass added once the gate check is taken (a ``stop`` and
+   ``resume`` in the deck's control block), which cut the counting phase's CPU by about a third on
+   the slow slices, and the bench's time limit is 95 minutes. With bypass from the start the gates
+   read 7.76 mV off vcm at tt, so bypass never covers the settling. The code agreement is still
+   judged against the ring phase of the same run, but the ring frequencies are 1 to 2% off, so
+   that run can't serve model agreement.
 
    The bench counts clock edges after the release that no toggle follows within 2 ns
    (missed_toggles), besides toggles that follow no clock edge, and a toggle counts as following

@@ -207,8 +207,8 @@ the item stands in ``signoff/pending``.
      - serious
      - Device bypass for the code search and one search run fewer, proven on slices as in R3-1.
        The channel needs a 0.25 ns step limit to keep the kit flip-flops right, which does not
-       fit CI, so the channel rows are open and CI runs the channel with bypass and a 95-minute
-       limit. The bench prints the CPU of the code search and of the run apart.
+       fit CI, so the channel rows are open and CI runs the channel with bypass after its gate
+       check and a 95-minute limit. The bench prints the CPU of the code search and of the run apart.
      - ``channel`` bench figures search_cpu_seconds, run_cpu_seconds and cpu_seconds; CI wall
        time in the README
    * - R3-5

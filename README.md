@@ -52,8 +52,8 @@ phase with no lost cycle wherever the simulator keeps the extension flip-flops r
 2e-3), and only a 0.25 ns limit was clean. The 100-period run at a 0.5 ns limit already advanced
 only 0.36 us of simulated time per minute in the local CI run, about 105 minutes at tt, so a
 0.25 ns limit does not fit CI's 120 minutes with the three corners side by side. CI now runs the
-channel with device bypass and a 95-minute limit, and `doc/design_notes.rst` has the slice
-comparisons with their CPU. That local CI run was stopped before its channel run and the planted
+channel with device bypass from the gate check on and a 95-minute limit, and
+`doc/design_notes.rst` has the slice comparisons with their CPU. That local CI run was stopped before its channel run and the planted
 fault ended, so this revision's CI wall time and total CPU were not measured here; `.ci/run`
 prints both as its last line.
 
