@@ -218,20 +218,18 @@ Extension flip-flops at loose tolerances
    missed a toggle at the slow corner, and reltol 5e-3 was clean at the slow corner but flipped
    ext_f of ring n at tt (3,795 ns). There the flip-flop's output fell within a 0.4 ns step in
    which its clock pin had not moved, and rose again after the clock edge, so one toggle was lost.
-   With ``trtol=1`` reltol 5e-3 was clean on one slice at tt and at slow, at the same cost, and
-   the channel run uses reltol 5e-3, trtol 1 and a 0.5 ns step limit, without bypass. It is not
-   proven: at the fast corner the same settings gave nine spurious toggles on a 6-period slice,
+   With ``trtol=1`` reltol 5e-3 was clean on one slice at tt and at slow, at the same cost, so we
+   took reltol 5e-3, trtol 1 and a 0.5 ns step limit, without bypass. That is not proven: at the fast corner the same settings gave nine spurious toggles on a 6-period slice,
    and at tt a second slice with a delay cell in each flip-flop's toggle loop gave five. Damping
    the trapezoidal rule (``xmu=0.4``) gave 20-step advances at tt within a master period of the
    stimulus, gear integration gave 23 spurious toggles at the fast corner, and reltol 2e-3 still
    gave five there. What kept the flip-flops right was the step limit: 0.25 ns was
    clean at tt (reltol 5e-3) and at fast (reltol 5e-3, trtol 1), at 1.3 and 1.2 times the CPU of
-   a 0.5 ns limit. Scaled from the slices, the 100-period run would then take about 100 CPU
-   minutes a corner besides the code search, and CI, which runs the three corners side by side,
-   would come within minutes of its 120-minute limit, so the channel rows stay open with this
-   finding.
+   a 0.5 ns limit. Scaled from the CI run below, the 100-period run at 0.25 ns would take about
+   130 minutes at tt besides the code search, past CI's 120-minute limit with the three corners
+   side by side, so the channel rows stay open with this finding.
 
-   The local CI run of this revision with reltol 5e-3, trtol 1 and a 0.5 ns step limit advanced
+   The local CI run of revision c879667 with reltol 5e-3, trtol 1 and a 0.5 ns step limit advanced
    the tt channel run by only 0.36 us of simulated time per minute with the other benches
    alongside, so the 100-period run alone would have taken about 105 minutes and CI, with its code
    search and the planted fault after it, more than its 120. Until the flip-flop problem is solved,
