@@ -53,9 +53,13 @@ phase with no lost cycle wherever the simulator keeps the extension flip-flops r
 only 0.36 us of simulated time per minute in the local CI run, about 105 minutes at tt, so a
 0.25 ns limit does not fit CI's 120 minutes with the three corners side by side. CI now runs the
 channel with device bypass from the gate check on and a 95-minute limit, and
-`doc/design_notes.rst` has the slice comparisons with their CPU. That local CI run was stopped before its channel run and the planted
-fault ended, so this revision's CI wall time and total CPU were not measured here; `.ci/run`
-prints both as its last line.
+`doc/design_notes.rst` has the slice comparisons with their CPU. That local CI run was stopped
+before its channel run and the planted fault ended. A local `.ci/run` of this revision was
+started too, and its tt channel run advanced 0.56 us of simulated time per minute with bypass,
+against 0.36 without, with every core busy. Scaled from that, CI should take about 85 minutes,
+but the run was stopped with the session after 22 minutes of its channel run, so this
+revision's CI wall time and total CPU were not measured here. `.ci/run` prints both as its last
+line.
 
 Crossed corners (`make crossed`, outside CI) found the level shifters of the slower ring stopped
 at fs, 1.5 V, -20 C and full scale, and a gate offset of -2.47 mV after the release at fs, 1.5 V,
