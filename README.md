@@ -57,7 +57,7 @@ channel with device bypass from the gate check on and a 95-minute limit, and
 before its channel run and the planted fault ended. A local `.ci/run` of this revision was
 started too, and its tt channel run advanced 0.56 us of simulated time per minute with bypass,
 against 0.36 without, with every core busy. Scaled from that, CI should take about 85 minutes,
-but the run was stopped with the session after 22 minutes of its channel run, so this
+but that run was stopped with the session while its channel run was still going, so this
 revision's CI wall time and total CPU were not measured here. `.ci/run` prints both as its last
 line.
 
