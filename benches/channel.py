@@ -152,7 +152,7 @@ def read_log(folder):
 
 def code_passes(folder, conditions, code):
     """Eight master periods of the clock generator at one code; the logic's late flag and edge counts decide."""
-    stop = 1.2e-6 + SEARCH_PERIODS * PERIOD
+    stop = MCLK_START + SEARCH_PERIODS * PERIOD
     # Without cm_bias beside it, the IDAC gets its half of the 2 uA reference alone.
     body = sources(conditions["vdd"], code, 1e-6, reference=1e-6) + logic(conditions["vdd"], " ".join(["vss"] * 12)) + [
         "vss vss 0 0",
@@ -181,7 +181,7 @@ def code_passes(folder, conditions, code):
 def clock_figures(folder, code, vdd):
     vectors = rawfile.read(folder / f"search{code}.raw")
     time, clock = vectors["time"], vectors["v(clk_ss)"]
-    settled = time > 1.2e-6 + 2 * PERIOD
+    settled = time > MCLK_START + 2 * PERIOD
     rising = phase_count.rising_edges(time[settled], clock[settled], vdd / 2)
     falling = phase_count.rising_edges(time[settled], -clock[settled], -vdd / 2)
     if len(rising) < 16 or len(falling) < 16:
@@ -331,6 +331,7 @@ def toggle_checks(vectors, vdd, release):
 def agreement(folder, vdd, release, start):
     vectors = rawfile.read(folder / "channel.raw")
     time = vectors["time"]
+    events = toggle_checks(vectors, vdd, release)
     edges = phase_count.rising_edges(time, vectors["v(clk_ss)"], vdd / 2)
     log = read_log(folder)
     # The logic registers each sampler word at the next edge and decodes it one edge later,
@@ -374,7 +375,7 @@ def agreement(folder, vdd, release, start):
                 raise BenchError(f"ring {ring} made {len(window)} steps on the {name} step")
             print(f"ring_{ring}_{name}_mhz = {(len(window) - 1) / (window[-1] - window[0]) / 16e6:.4f}")
         worst, missed = max(worst, error), missed + slips
-    return worst, missed, toggle_checks(vectors, vdd, release)
+    return worst, missed, events
 
 
 def cpu_seconds():

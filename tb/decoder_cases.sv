@@ -114,22 +114,22 @@ module decoder_cases;
 
     // Reset released while the ring stands at step at_count: both flip-flops start from zero, and
     // a toggle seen at or before that step happened in reset and is lost.
+    task automatic first_toggle(input integer at_count, input integer place, input integer fixed,
+                                output integer cycle, output integer next);
+        cycle = at_count / 16 - 1;
+        next  = 16 * cycle + place + skew_draw(fixed);
+        while (next <= at_count) begin
+            cycle = cycle + 1;
+            next  = 16 * cycle + place + skew_draw(fixed);
+        end
+    endtask
+
     task automatic ring_release(input integer at_count);
         ring_count = at_count;
         ext_r      = 1'b0;
         ext_f      = 1'b0;
-        cycle_r    = at_count / 16 - 1;
-        next_r     = 16 * cycle_r + 8 + skew_draw(skew_r);
-        while (next_r <= at_count) begin
-            cycle_r = cycle_r + 1;
-            next_r  = 16 * cycle_r + 8 + skew_draw(skew_r);
-        end
-        cycle_f = at_count / 16 - 1;
-        next_f  = 16 * cycle_f + 16 + skew_draw(skew_f);
-        while (next_f <= at_count) begin
-            cycle_f = cycle_f + 1;
-            next_f  = 16 * cycle_f + 16 + skew_draw(skew_f);
-        end
+        first_toggle(at_count, 8, skew_r, cycle_r, next_r);
+        first_toggle(at_count, 16, skew_f, cycle_f, next_f);
     endtask
 
     task automatic ring_step();

@@ -65,6 +65,7 @@ T {buf_1 as on t7, so both level-shifter outputs of stage 7 carry one buf_1 inpu
 C {sky130_stdcells/buf_2.sym} 250 850 0 0 {name=x_clock_f VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 210 850 0 0 {name=l44 sig_type=std_logic lab=tb7_delayed}
 C {devices/lab_pin.sym} 290 850 0 1 {name=l45 sig_type=std_logic lab=clock_f}
+T {buf_2 as on ext_r: a sharp clock edge for the flip-flop} 400 880 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrbp_1.sym} 250 920 0 0 {name=x_extension_f VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 160 900 0 0 {name=l46 sig_type=std_logic lab=clock_f}
 C {devices/lab_pin.sym} 160 920 0 0 {name=l47 sig_type=std_logic lab=next_f}
