@@ -17,7 +17,7 @@ vmems_n mems_n 0 pwl(0 0 3.5000e-06 0 3.5010e-06 0.19250 4.8000e-06 0.19250 4.80
 .control
 set filetype=binary
 run
-write curve.raw v(inp) v(inn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pp5) v(pp6) v(pp7) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(pn5) v(pn6) v(pn7) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(nn0) v(nn1) v(nn2) v(nn3) v(nn4) v(nn5) v(nn6) v(nn7) v(top_p) v(top_n)
+write curve.raw v(inp) v(inn) v(pp0) v(pp1) v(pp2) v(pp3) v(pp4) v(pp5) v(pp6) v(pp7) v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(pn5) v(pn6) v(pn7) v(np0) v(np1) v(np2) v(np3) v(np4) v(np5) v(np6) v(np7) v(nn0) v(nn1) v(nn2) v(nn3) v(nn4) v(nn5) v(nn6) v(nn7) v(top_p) v(top_n) v(vdd) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7)
 quit
 .endc
 .end

@@ -4,9 +4,11 @@ Crossed corners
 The locked corners move process, supply, temperature and the passives together (tt at 1.8 V and
 27 C, slow at ss, 1.5 V, -20 C with high resistors and capacitors, fast at ff, 1.98 V, 85 C with
 low ones). The crossed corners below pull them apart. They are defined in
-``tests/cases/crossed.toml``, which is not under ``signoff/``, so CI never runs them. Every run
+``tests/cases/crossed.toml``, which is not under ``signoff/``, so CI does not run them. Every run
 here was made once, outside CI, with ``signoff sim`` on the schematic (estimated wire loads, no
-layout) on 2026-12-20, from the work tree after commit c120566.
+layout) on 2026-12-20. The runs up to the section "Rerun with the fixes in the cells" were made
+from the work tree after commit c120566, before the fixes; two crossings that failed there are
+now rows of ``signoff/crossed.toml``, which CI does run.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -301,8 +303,8 @@ Level shifters of the slow ring stop at fs_1v5_cold
    L = 0.15 um) sinks 2.58 uA against 2.51 uA from the limiter (XMP_LIMIT, W = 0.42 um, L = 2 um,
    gate at vss) and the latch pfet above it, so x never falls. The same happens to ring p at
    +250 mV. At zero input the margin is 10 mV and the delay from ring crossing to output is
-   34 to 36 ns (more than three ring steps), and at fs_1v5_hot, full scale, it is 31 ns. No bench flags
-   this, because startup runs at zero input and curve saves no level-shifter output. The channel
+   34 to 36 ns (more than three ring steps), and at fs_1v5_hot, full scale, it is 31 ns. No bench flagged
+   this, because startup runs at zero input and curve saved no level-shifter output. The channel
    bench would see it as lost cycles.
 
    We propose to lower the trip point by about 80 mV at fs, -20 C. On a copy of the cell the
@@ -332,12 +334,12 @@ Gate offset after the release at fs_1v5_hot
    the stronger switches leave the curve bench above 2 mV, a later release in the benches is the
    fallback.
 
-Fixes tried on a copy
----------------------
+Fixes
+-----
 
-Both fixes below were simulated on a copy of the cells, outside CI, with ``signoff sim`` on the
-schematic and small decks of our own. They are not in the cells yet, because the channel bench
-has to be run again with them.
+Both fixes below were first simulated on a copy of the cells, outside CI, with ``signoff sim`` on
+the schematic and small decks of our own, and the figures in this section up to the rerun come
+from those runs. They are now in the cells.
 
 The level shifter's limiter takes its gate from the cell's own input (a for the pull-up of x, ab
 for that of xb) in place of vss, with L = 1 um (W = 0.42 um), and the LVT inputs grow from
@@ -404,9 +406,81 @@ sf_1v5_cold the curve bench prints -56.5 dBc, but timed over whole cycles the sa
 cycles and the bench's step timing dominates. The curve bench must count whole cycles before
 that crossing can be trusted.
 
+Rerun with the fixes in the cells
+---------------------------------
+
+The curve bench was run again at all eight crossings with both fixes in the cells
+(``signoff sim tests/cases/crossed.toml curve --corner`` with the eight names, ``-j 3 --out
+build/runs/crossed_curve``, schematic). Its post script now times each step over whole ring
+cycles and counts the ring crossings that no level-shifter output follows within 100 ns.
+
+.. list-table:: curve with the fixes
+   :header-rows: 1
+
+   * - Crossing
+     - Gate offset (mV)
+     - Ring at rest (MHz)
+     - Kvco (MHz/V)
+     - Lost level-shifter crossings
+     - HD3 (dBc)
+   * - ff_1v5_hot
+     - -0.18
+     - 5.89
+     - 12.0
+     - 0
+     - -76.4
+   * - ss_1v98_cold
+     - -0.03
+     - 4.71
+     - 13.0
+     - 0
+     - -68.5
+   * - sf_1v5_cold
+     - -0.05
+     - 3.89
+     - 11.6
+     - 0
+     - -84.1
+   * - sf_1v5_hot
+     - -0.16
+     - 5.18
+     - 11.8
+     - 0
+     - -72.7
+   * - fs_1v5_cold
+     - -0.17
+     - 5.82
+     - 14.0
+     - 0
+     - -79.7
+   * - fs_1v5_hot
+     - -0.38
+     - 5.08
+     - 11.0
+     - 0
+     - -73.8
+   * - ss_lowrc
+     - 0.03
+     - 4.61
+     - 14.6
+     - 0
+     - -64.9
+   * - ff_highrc
+     - -0.40
+     - 5.95
+     - 10.9
+     - 0
+     - -79.9
+
+Every crossing now passes the gate check and meets the -60 dBc HD3 limit; the -70 dBc stretch is
+missed at ss_1v98_cold and ss_lowrc. The two crossings that failed are kept as rows in
+``signoff/crossed.toml``, which CI runs: the curve bench at fs_1v5_cold and fs_1v5_hot, with no
+lost level-shifter crossing and HD3 at most -60 dBc, and the bench's own 2 mV gate check.
+
 Not run
 -------
 
-The noise, power, mismatch and channel benches were not run at any crossing. code_hold was not
+The noise, power, mismatch and channel benches were not run at any crossing, and startup and
+code_hold were not run again with the fixes. code_hold was not
 run at ff_1v5_hot, ff_highrc, ss_1v98_cold and ss_lowrc (see above), and code_search only at
 sf_1v5_cold. The sampler's function is judged above by our own deck alone.

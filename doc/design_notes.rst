@@ -42,6 +42,12 @@ Decoupling capacitor slows vcm
    With 300 um2 of MOS capacitance on vcm, vcm was still drifting 0.7 mV after release at tt. The
    inputs already hold 3.9 pF, so the decoupling is 30 um2 (about 0.3 pF).
 
+Gates lag vcm at fs, 1.5 V, 85 C
+   At the highest vcm (0.83 V) the nfet reset switches have only 0.67 V of drive, about 160 kOhm
+   each, and the curve bench read -2.47 mV on both gates after the release. Each reset switch now
+   has a minimum pfet_01v8 beside it (gate on rst_n, well on vcm), and the offset is -0.38 mV
+   there. The crossing is kept as a row in ``signoff/crossed.toml``.
+
 Ring, level shifter and encoder
 -------------------------------
 
@@ -54,6 +60,16 @@ Level shifter stuck at the fast corner
    At ff, 85 C the ring top is only 0.44 V. The LVT input gave 0.9 uA/um against 17 uA from a plain
    pfet load, so the latch never flipped. The inputs are 8 um wide and each pull-up is capped by a
    long limiter pfet with its gate at vss.
+
+Level shifters stopped at fs, 1.5 V, -20 C
+   With the slow nfet and the fast pfet at the lowest supply, the slower ring's high level at
+   full scale (0.560 V) sat under the level shifter's trip point (0.578 V), and all eight of its
+   level shifters stopped. No bench looked at their outputs. The limiter pfet now takes its gate
+   from the cell's own input (L = 1 um), so its pull-up fades as the input rises, and the LVT
+   input is 24 um wide. The trip point there is 0.477 V, at least 83 mV under the ring's high
+   level at every corner and crossing, and the ring's rest frequency fell by 4.5% from the larger
+   load. The curve bench now counts ring crossings that no level-shifter output follows, and
+   ``signoff/crossed.toml`` keeps this crossing as a row.
 
 Slow level-shifter fall
    Long latch pfets (L = 6 um) loaded the opposite node and gave fall delays of 21 to 45 ns. The
@@ -162,6 +178,13 @@ Extension parity wrong at a loose reltol
    a 0.5 ns limit showed the extension flip-flops toggling right at reltol 5e-3 (see "Extension
    flip-flops at loose tolerances" below), and the decoder no longer follows a parity read at
    its toggle.
+
+HD3 misread on a slow ring
+   The curve bench timed each DC step from the first to the last ring step in its window, which
+   is seldom a whole number of cycles. The steps within a cycle are unevenly spaced, so a part
+   cycle is worth about 0.2% on one point, and at sf, 1.5 V, -20 C (3.9 MHz, under four cycles a
+   step) the bench printed -92.0 dBc where whole cycles give -73.1 dBc. Ring frequencies are now
+   timed over whole cycles in every bench.
 
 Planted fault not rebuilt
    The ring's netlist holds its stage sub-schematic, but the Makefile rule depended on the ring's

@@ -60,6 +60,31 @@ def readout_delay(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
     return float(np.median(delays))
 
 
+def unanswered(time, pairs, outputs, start, stop, hysteresis=0.05, longest=100e-9):
+    """Ring crossings between start and stop that their readout output does not follow.
+
+    outputs[k] is the readout of pair k with its threshold already taken off. A crossing of pair
+    k is answered when the first crossing of output k after it comes within longest and before
+    the pair's next crossing; a stopped or skipping output leaves crossings unanswered.
+    """
+    if len(pairs) != len(outputs) or not pairs:
+        raise PhaseError("one output is needed for each pair")
+    lost, seen = 0, 0
+    for (p, n), output in zip(pairs, outputs):
+        ring = crossings(time, np.asarray(p) - np.asarray(n), hysteresis)
+        read = crossings(time, output, hysteresis)
+        following = np.append(ring[1:], np.inf)
+        inside = (ring >= start) & (ring <= stop)
+        after = np.searchsorted(read, ring[inside], side="right")
+        answer = np.append(read, np.inf)[after]
+        answered = (answer - ring[inside] <= longest) & (answer < following[inside])
+        lost += int(np.count_nonzero(~answered))
+        seen += int(np.count_nonzero(inside))
+    if seen == 0:
+        raise PhaseError(f"no ring crossing between {start} and {stop}")
+    return lost
+
+
 def count_at(steps, instants):
     """Number of ring steps strictly before each instant."""
     return np.searchsorted(np.asarray(steps), np.asarray(instants), side="left")

@@ -83,6 +83,26 @@ def test_ring_frequency_in_a_short_window():
     assert ring_frequency(time, pairs, 1.0e-6, 1.7e-6) == pytest.approx(3e6, rel=2e-2)
 
 
+def uneven_ring(frequency_hz, stop=2e-6, points=400001):
+    """Eight pairs whose steps are unevenly spaced in each cycle: every stage's rising crossing
+    comes 3% of a cycle early, so the two steps of one pair are 47% and 53% of a cycle apart."""
+    time = np.linspace(0, stop, points)
+    pairs = []
+    for stage in range(8):
+        phase = 2 * np.pi * frequency_hz * time - np.pi * stage / 8
+        p = np.sin(phase) + 0.094
+        pairs.append((p, -p))
+    return time, pairs
+
+
+def test_ring_frequency_over_whole_cycles_of_an_uneven_ring():
+    time, pairs = uneven_ring(5e6)
+    # windows of 3.3, 3.5 and 3.9 cycles: a part cycle of uneven steps biases a step-based
+    # figure by up to about 1%, whole cycles read the frequency itself
+    for stop in (0.96e-6, 1.0e-6, 1.08e-6):
+        assert ring_frequency(time, pairs, 0.3e-6, stop) == pytest.approx(5e6, rel=1e-3)
+
+
 def test_ring_frequency_of_stopped_ring_is_zero():
     time = np.linspace(0, 1e-6, 1001)
     flat = [(np.full(time.size, 0.7), np.full(time.size, 0.1))] * 8
@@ -109,3 +129,47 @@ def test_readout_delay_refuses_silent_output():
     flat = [np.full(time.size, -0.9)] * 8
     with pytest.raises(phase_count.PhaseError):
         phase_count.readout_delay(time, pairs, flat)
+
+
+def shifted_outputs(time, pairs, delay, keep=lambda stage, time: True):
+    """Readout of each pair: the sign of its difference, delayed, with the threshold taken off."""
+    outputs = []
+    for stage, (p, n) in enumerate(pairs):
+        level = np.interp(time - delay, time, np.where(np.asarray(p) - np.asarray(n) > 0, 0.9, -0.9))
+        outputs.append(np.where(keep(stage, time), level, -0.9))
+    return outputs
+
+
+def test_unanswered_counts_nothing_for_a_working_readout():
+    time, pairs = ring(6e6)
+    outputs = shifted_outputs(time, pairs, 10e-9)
+    assert phase_count.unanswered(time, pairs, outputs, 0.2e-6, 1.8e-6) == 0
+
+
+def test_unanswered_counts_a_stopped_output():
+    time, pairs = ring(6e6)
+    outputs = shifted_outputs(time, pairs, 10e-9, keep=lambda stage, time: stage != 3)
+    # 1.6 us at 6 MHz: 9.6 cycles, two crossings a cycle, all lost on stage 3
+    assert phase_count.unanswered(time, pairs, outputs, 0.2e-6, 1.8e-6) == pytest.approx(19, abs=1)
+
+
+def test_unanswered_counts_an_output_that_stops_late():
+    time, pairs = ring(6e6)
+    outputs = shifted_outputs(time, pairs, 10e-9, keep=lambda stage, time: (stage != 5) | (time < 1.0e-6))
+    lost = phase_count.unanswered(time, pairs, outputs, 0.2e-6, 1.8e-6)
+    assert lost == pytest.approx(0.8e-6 * 6e6 * 2, abs=1)
+
+
+def test_unanswered_refuses_a_late_readout():
+    time, pairs = ring(6e6)
+    outputs = shifted_outputs(time, pairs, 10e-9)
+    # every crossing of the eight pairs, about 19 each, is answered 10 ns late, past a 5 ns limit
+    assert phase_count.unanswered(time, pairs, outputs, 0.2e-6, 1.8e-6, longest=5e-9) == pytest.approx(154, abs=8)
+
+
+def test_unanswered_needs_an_output_per_pair_and_a_crossing():
+    time, pairs = ring(6e6)
+    with pytest.raises(phase_count.PhaseError):
+        phase_count.unanswered(time, pairs, shifted_outputs(time, pairs, 10e-9)[:7], 0.2e-6, 1.8e-6)
+    with pytest.raises(phase_count.PhaseError):
+        phase_count.unanswered(time, pairs, shifted_outputs(time, pairs, 10e-9), 5e-6, 6e-6)

@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1300 490 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {route to both switches and the replica} 1330 450 0 0 0.2 0.2 {}
 T {Pseudo-resistors and reset switches} 2100 -520 0 0 0.25 0.25 {}
 T {The pfets below share one nwell tied to vcm, and the nfets one pwell tied to vcm inside a deep nwell on vdd. Their junctions on inp and inn then sit at zero bias and push no offset current into the gates.} 2100 -490 0 0 0.2 0.2 {}
-T {An nfet switch is used because vcm is only 0.45 V at 1.5 V, ss, -20 C, where a pfet switch stays subthreshold.} 2100 -460 0 0 0.2 0.2 {}
+T {Each reset switch is an nfet with a pfet beside it. The nfet carries the low vcm of 0.45 V at 1.5 V, ss, -20 C, where a pfet stays subthreshold. The pfet carries the high vcm of about 0.83 V at 1.5 V, 85 C, where the nfet has only 0.67 V of gate drive and lets the gates lag vcm by over 1 mV at the release.} 2100 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M8 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l54 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 2120 -270 0 0 {name=l55 sig_type=std_logic lab=mid_p}
@@ -108,6 +108,12 @@ C {devices/lab_pin.sym} 2120 -80 0 0 {name=l63 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 2120 -20 0 0 {name=l64 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2120 -50 0 0 {name=l65 sig_type=std_logic lab=vcm}
 T {minimum size: about 15 kOhm at ff, least junction and injection} 2140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 60 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 60 0 0 {name=l124 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 2120 90 0 0 {name=l125 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l126 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2120 60 0 0 {name=l127 sig_type=std_logic lab=vcm}
+T {minimum: least junction and injection on the gate} 2140 50 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2700 -300 0 0 {name=cw_mid_p m=1 value=2f}
 C {devices/lab_pin.sym} 2700 -330 0 0 {name=l66 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 2700 -270 0 0 {name=l67 sig_type=std_logic lab=vss}
@@ -129,6 +135,12 @@ C {devices/lab_pin.sym} 3020 -80 0 0 {name=l77 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 3020 -20 0 0 {name=l78 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 3020 -50 0 0 {name=l79 sig_type=std_logic lab=vcm}
 T {minimum size: about 15 kOhm at ff, least junction and injection} 3040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 60 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2980 60 0 0 {name=l128 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 3020 90 0 0 {name=l129 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l130 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 3020 60 0 0 {name=l131 sig_type=std_logic lab=vcm}
+T {minimum: least junction and injection on the gate} 3040 50 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3600 -300 0 0 {name=cw_mid_n m=1 value=2f}
 C {devices/lab_pin.sym} 3600 -330 0 0 {name=l80 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 3600 -270 0 0 {name=l81 sig_type=std_logic lab=vss}
