@@ -9,9 +9,9 @@ VENV := build/venv
 # the benches and script tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists logic channel slices crossed test script-tests decoder-tests signoff
+.PHONY: all netlists kitcells logic channel slices crossed test script-tests decoder-tests signoff
 
-all: netlists logic $(VENV)/.done
+all: netlists kitcells logic $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
@@ -28,6 +28,24 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 	@# xschem writes the top cell's bus pins as one comma list; ngspice and LVS want separate ports
 	sed -i -E '/^\*\*\.subckt/ s/,/ /g' $@
 	@test -s $@
+
+# The kit's standard-cell netlists carry no junction areas and no wire capacitance, so their inner
+# nodes have time constants of a few ps. At the channel run's step the trapezoidal rule rings on
+# them, and a flip-flop has been seen to miss a clean clock edge. Every bench takes the cells as
+# Magic extracts them from the kit's layouts instead.
+KIT_CELLS := dfrbp_1 xor2_1 buf_1 buf_2 clkbuf_2 inv_2
+KIT_MAG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+kitcells: build/kit/std_cells.spice
+
+build/kit/std_cells.spice: spice/kit_cells.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && for cell in $(KIT_CELLS); do \
+	  cp $(KIT_MAG)/sky130_fd_sc_hd__$$cell.mag . && \
+	  KIT_CELL=$$cell magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(CURDIR)/spice/kit_cells.tcl > $$cell.log 2>&1 && \
+	  grep -q '^.subckt sky130_fd_sc_hd__'$$cell sky130_fd_sc_hd__$$cell.spice || exit 1; \
+	done
+	cat $(addprefix $(@D)/sky130_fd_sc_hd__,$(addsuffix .spice,$(KIT_CELLS))) > $@
 
 # the logic builds on its own too, so a syntax slip shows before any simulation
 logic: build/logic/pintail_logic.vvp
@@ -70,11 +88,20 @@ decoder-tests:
 	iverilog -g2012 -Wall -o build/logic/decoder_cases.vvp $(RTL) tb/decoder_cases.sv
 	bash tests/decoder_cases.sh build/logic/decoder_cases.vvp build/logic/decoder_cases.log tests/cases/decoder_misses
 
+# every configuration at once, each printed whole once all have ended
 signoff: all
+	@mkdir -p build/logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@failed=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 # the tests: measurement scripts, the decoder cases, the open items, then sign-off of every configuration
 test: script-tests

@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,20 +23,18 @@ MCLK_START = 1.2e-6
 RELEASE_AFTER_EDGE = 30e-9   # rst_n rises this long after the edge that opens the long gap
 PERIODS = int(os.environ.get("CHANNEL_PERIODS", "100"))
 SEARCH_PERIODS = 8
+SEARCH_PROBES = 4            # clock-generator runs side by side in each round of the code search
+FIRST_PROBES = (4, 7, 10, 16)  # the codes chosen so far lie between 8 and 10
 CODE_BITS = 5
 WORDS = "wp5 wp4 wp3 wp2 wp1 wp0 wn5 wn4 wn3 wn2 wn1 wn0"
 
 # Transient settings of the channel run. "run" is what the bench uses; "reference" is the tight
 # run that the slices in the design notes compare it with (CHANNEL_SETTINGS=reference). At a
-# 0.5 ns step limit the kit flip-flops are flipped by the simulator at any reltol that fits CI,
-# and a 0.25 ns limit that keeps them right would take well over 100 minutes a corner. Until that
-# is solved the counting phase adds device bypass, which cuts its CPU by about a third and moves
-# the ring frequencies by 1 to 2%; code agreement is still judged against the ring phase of the
-# same run. Bypass starts only after the gate check, because it leaves the high-ohmic gates
-# several mV off while they settle. See the design notes.
+# 0.5 ns step limit the simulator flips the kit flip-flops at any reltol that fits CI; a 0.25 ns
+# limit kept them right on slices at every corner tried. See the design notes.
 SETTINGS = {
-    "run": {"settle": "reltol=5e-3 trtol=1", "count": "bypass=1 vntol=1e-4 abstol=1e-10", "step": 0.5e-9},
-    "reference": {"settle": "reltol=1e-4", "count": "reltol=1e-4", "step": 0.2e-9},
+    "run": {"options": "reltol=5e-3 trtol=1", "step": 0.25e-9},
+    "reference": {"options": "reltol=1e-4", "step": 0.2e-9},
 }
 SEARCH_OPTIONS = "klu bypass=1"
 
@@ -108,25 +107,44 @@ def compile_logic(folder):
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "logic.vvp"), *sources_], check=True)
 
 
-def run_deck(folder, name, body, header, netlist, minutes):
+def start_deck(folder, name, body, header, netlist):
+    """Write a deck that includes the cells and the hand-written levels, and start ngspice on it."""
     deck = folder / f"{name}.sp"
     # The hand-written levels place kit cells of their own (the dummy loads), which the cells'
     # netlist does not carry; ngspice keeps the first definition of the others.
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = [f"* {name}", f".include {header}", f".include {netlist}", f".include {kit_cells}",
-            *[f".include {ROOT}/spice/{name}.spice" for name in ("core", "readout", "clock", "channel")],
+    text = [f"* {name}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+            f".include {kit_cells}",
+            *[f".include {ROOT}/spice/{level}.spice" for level in ("core", "readout", "clock", "channel")],
             *body, ".end", ""]
     deck.write_text("\n".join(text))
-    log = folder / f"{name}.log"
     (folder / "cosim.log").unlink(missing_ok=True)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
+    stream = open(folder / f"{name}.log", "w")
+    # one thread for each ngspice run, since the segments already run side by side
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                            env=dict(os.environ, OMP_NUM_THREADS="1")), stream
+
+
+def finish_deck(folder, name, started, minutes):
+    process, stream = started
+    try:
+        code = process.wait(timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise BenchError(f"ngspice ran past {minutes} minutes in {folder / name}") from None
+    finally:
+        stream.close()
+    log = folder / f"{name}.log"
     text = log.read_text(errors="replace")
     # Icarus reports what it can't compile as SORRY and then runs nothing, so that fails too.
-    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR|SORRY)\b|Timestep too small|simulation\(s\) aborted", text):
+    if code != 0 or re.search(r"(?m)^(Error|ERROR|SORRY)\b|Timestep too small|simulation\(s\) aborted", text):
         raise BenchError(f"ngspice failed in {name}; see {log}")
     return text
+
+
+def run_deck(folder, name, body, header, netlist, minutes):
+    return finish_deck(folder, name, start_deck(folder, name, body, header, netlist), minutes)
 
 
 def read_log(folder):
@@ -150,8 +168,16 @@ def read_log(folder):
     return np.array(rows)
 
 
-def code_passes(folder, conditions, code):
-    """Eight master periods of the clock generator at one code; the logic's late flag and edge counts decide."""
+def search_folder(folder, code):
+    """The run folder of one code's clock-generator run, which holds its own copy of the logic."""
+    where = folder / f"search{code}"
+    where.mkdir(exist_ok=True)
+    shutil.copy(folder / "logic.vvp", where / "logic.vvp")
+    return where
+
+
+def start_code(folder, conditions, code):
+    """Eight master periods of the clock generator at one code, started in its own folder."""
     stop = MCLK_START + SEARCH_PERIODS * PERIOD
     # Without cm_bias beside it, the IDAC gets its half of the 2 uA reference alone.
     body = sources(conditions["vdd"], code, 1e-6, reference=1e-6) + logic(conditions["vdd"], " ".join(["vss"] * 12)) + [
@@ -165,9 +191,14 @@ def code_passes(folder, conditions, code):
         f".tran 1n {stop:.4e}",
         ".control", "set filetype=binary", "run", f"write search{code}.raw v(clk_ss) v(mclk) v(d8)", "quit", ".endc",
     ]
-    run_deck(folder, f"search{code}", body, conditions["header"], conditions["netlist"], 10)
-    log = read_log(folder)
-    (folder / "cosim.log").rename(folder / f"search{code}.cosim.log")
+    where = search_folder(folder, code)
+    return where, start_deck(where, f"search{code}", body, conditions["header"], conditions["netlist"])
+
+
+def judge_code(where, code, started):
+    """The logic's late flag and edge counts decide whether a code passes."""
+    finish_deck(where, f"search{code}", started, 10)
+    log = read_log(where)
     # The first three frames still hold the logic's reset and the first partial period.
     frames = log[log[:, 4] == 1]
     settled = frames[3:]
@@ -178,8 +209,17 @@ def code_passes(folder, conditions, code):
     return (not late) and edges_ok, log
 
 
+def code_passes(folder, conditions, code):
+    where, started = start_code(folder, conditions, code)
+    return judge_code(where, code, started)
+
+
+def search_raw(folder, code):
+    return rawfile.read(folder / f"search{code}" / f"search{code}.raw")
+
+
 def clock_figures(folder, code, vdd):
-    vectors = rawfile.read(folder / f"search{code}.raw")
+    vectors = search_raw(folder, code)
     time, clock = vectors["time"], vectors["v(clk_ss)"]
     settled = time > MCLK_START + 2 * PERIOD
     rising = phase_count.rising_edges(time[settled], clock[settled], vdd / 2)
@@ -194,20 +234,43 @@ def clock_figures(folder, code, vdd):
     return tau, min(min(pulses), min(lows)), max(gaps)
 
 
+def probes(failing, slowest, known, count=SEARCH_PROBES):
+    """Codes for the next round of the search, none of them run before.
+
+    Once the codes between the fastest failing and the slowest passing code fit in one round,
+    the round also takes each code that could then be chosen (two faster than a possible
+    slowest passing code), so the search ends with it. Otherwise it takes count codes spread
+    evenly over that interval.
+    """
+    top = 2 ** CODE_BITS - 1
+    inside = list(range(failing + 1, slowest))
+    if len(inside) <= count:
+        possible = inside + ([slowest] if slowest <= top else [])
+        codes = set(inside) | {min(code + 2, top) for code in possible}
+    else:
+        codes = {inside[round(k * (len(inside) - 1) / (count - 1))] for k in range(count)}
+    return sorted(codes - set(known))
+
+
 def search(folder, conditions):
-    """Slowest code with no late flag and no edge error, by bisection; then two codes faster, checked.
+    """Slowest code with no late flag and no edge error, then two codes faster, checked.
 
     A higher code means more current and a shorter delay, so codes pass from some code upward.
+    Each round runs a few codes side by side and narrows the interval between the fastest
+    failing and the slowest passing code; a code that fails above one that passes stops the
+    search, because the choice relies on that order.
     """
     passing = {}
     failing, slowest = -1, 2 ** CODE_BITS
     while slowest - failing > 1:
-        middle = (failing + slowest) // 2
-        passing[middle] = code_passes(folder, conditions, middle)[0]
-        if passing[middle]:
-            slowest = middle
-        else:
-            failing = middle
+        codes = probes(failing, slowest, passing) if passing else FIRST_PROBES
+        started = [(code, *start_code(folder, conditions, code)) for code in codes]
+        for code, where, run in started:
+            passing[code] = judge_code(where, code, run)[0]
+        failing = max([failing] + [code for code, ok in passing.items() if not ok])
+        slowest = min([slowest] + [code for code, ok in passing.items() if ok])
+        if failing > slowest:
+            raise BenchError(f"code {failing} fails although the slower code {slowest} passes")
     if slowest == 2 ** CODE_BITS:
         raise BenchError("no delay-line code passes: the part fails")
     chosen = min(slowest + 2, 31)
@@ -219,15 +282,33 @@ def search(folder, conditions):
     return chosen
 
 
-def steps():
-    """DC steps of the stimulus as (first, last) master periods after its start, and their levels.
+# The 100 master periods of the stimulus as four runs of 25 periods, each from its own supply
+# ramp and reset release, side by side: one run of 100 periods at the step limit that keeps the
+# flip-flops right takes longer than CI can give. Each segment is (name, points, DC windows); a
+# point is (master periods after the stimulus starts, input in units of full scale), and a DC
+# window is (name, first, last period) where the ring frequencies are printed.
+SEGMENTS = [
+    ("plus", [(0, 1), (15, 1), (15, 0), (25, 0)], [("plus", 0, 15), ("zero", 15, 25)]),
+    ("minus", [(0, -1), (15, -1), (15, 0), (25, 0)], [("minus", 0, 15)]),
+    ("ramp_low", [(0, -1), (25, 0)], []),
+    ("ramp_high", [(0, 0), (25, 1)], []),
+]
 
-    A short slice (CHANNEL_PERIODS below 30) has three equal steps and no ramp.
-    """
+
+def segments():
+    """The stimulus segments. A short slice (CHANNEL_PERIODS below 30) is one run of three equal
+    DC steps at +full scale, -full scale and zero."""
     if PERIODS < 30:
         third = PERIODS / 3
-        return [(0, third, 1), (third, 2 * third, -1), (2 * third, PERIODS, 0)]
-    return [(0, 15, 1), (15, 30, -1), (30, 45, 0)]
+        points = [(0, 1), (third, 1), (third, -1), (2 * third, -1), (2 * third, 0), (PERIODS, 0)]
+        return [("slice", points, [("plus", 0, third), ("minus", third, 2 * third), ("zero", 2 * third, PERIODS)])]
+    if PERIODS != 100:
+        raise BenchError(f"CHANNEL_PERIODS={PERIODS}: a full run has 100 periods, a slice fewer than 30")
+    return SEGMENTS
+
+
+def segment_periods(points):
+    return points[-1][0] - points[0][0]
 
 
 def release_time(folder, code, vdd):
@@ -237,7 +318,7 @@ def release_time(folder, code, vdd):
     waveform gives the phase of that edge within the master period. A release in the long gap
     leaves the samplers' last word from reset waiting for the logic, which must not read it.
     """
-    vectors = rawfile.read(folder / f"search{code}.raw")
+    vectors = search_raw(folder, code)
     time = vectors["time"]
     rising = phase_count.rising_edges(time, vectors["v(clk_ss)"], vdd / 2)
     rising = rising[rising > MCLK_START + 2 * PERIOD]
@@ -249,8 +330,9 @@ def release_time(folder, code, vdd):
     return MCLK_START + phase + periods * PERIOD + RELEASE_AFTER_EDGE
 
 
-def stimulus(release):
-    """Differential input at the MEMS sources: DC steps to +-full scale, then a slow ramp.
+def stimulus(release, points):
+    """Differential input at the MEMS sources for one segment: its points after a rest of two
+    master periods past the release, each jump taken in 10 ns.
 
     The source is scaled for the capacitive divider of the MEMS and the input pin, which the
     bench then measures at the pins.
@@ -258,24 +340,27 @@ def stimulus(release):
     start = release + 2 * PERIOD
     level = FULL_SCALE / 2 * INPUT_DIVIDER
     edge = 10e-9
-    points = [(0, 0), (start, 0)]
-    for first, last, sign in steps():
-        points += [(start + first * PERIOD + edge, sign * level), (start + last * PERIOD, sign * level)]
-    if PERIODS >= 30:
-        points += [(start + 50 * PERIOD, -level), (start + PERIODS * PERIOD, level)]
-    plus = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-    minus = " ".join(f"{t:.6e} {-v:.6e}" for t, v in points)
+    wave = [(0, 0), (start, 0)]
+    for periods, value in points:
+        instant = start + periods * PERIOD
+        if instant <= wave[-1][0]:
+            instant = wave[-1][0] + edge
+        wave.append((instant, value * level))
+    plus = " ".join(f"{t:.6e} {v:.6e}" for t, v in wave)
+    minus = " ".join(f"{t:.6e} {-v:.6e}" for t, v in wave)
     return [f"vmems_p mems_p 0 pwl({plus})", f"vmems_n mems_n 0 pwl({minus})",
             f"cmems_p mems_p inp {MEMS_FARAD}", f"cmems_n mems_n inn {MEMS_FARAD}"], start
 
 
-def channel(folder, conditions, code, settings, release):
+def channel_body(conditions, code, settings, release, points):
+    """The deck of one segment: the whole channel, its logic and its stimulus."""
     vdd = conditions["vdd"]
-    drive, start = stimulus(release)
-    stop = start + PERIODS * PERIOD
+    drive, start = stimulus(release, points)
+    stop = start + segment_periods(points) * PERIOD
     rings = [f"v(xchannel.{ring}{side}{k})" for ring in "pn" for side in "pn" for k in range(8)]
     rings += [f"v(xchannel.xreadout.t{ring}{k})" for ring in "pn" for k in range(8)]
     rings += [f"v({node})" for pair in EXTENSIONS for node in pair]
+    saved = f"v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}"
     body = sources(vdd, code, release) + logic(vdd) + drive + [
         "vss vss 0 0",
         "xchannel vdd inp inn ibias mclk rst_n code4 code3 code2 code1 code0 clk_ss d8",
@@ -283,28 +368,49 @@ def channel(folder, conditions, code, settings, release):
         *[f"cload_{word} {word} 0 10f" for word in WORDS.split()],
         # The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
         # The run's tolerances and step limit come from the slices in the design notes.
-        f".options klu gmin=1e-15 {settings['settle']}",
-        f".save v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
+        f".options klu gmin=1e-15 {settings['options']}",
+        f".save {saved}",
         f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",
         # .save keeps par() nodes out, so the gate offsets are taken from plain node voltages
         *[f".meas tran {name} find v({node}) at={start - 10e-9:.6e}"
           for name, node in (("gate_p", "inp"), ("gate_n", "inn"), ("vcm", "xchannel.xcore.xbias.vcm"))],
-        ".control", "set filetype=binary",
-        f"stop when time > {start - 5e-9:.6e}", "run", "delete all", f"option {settings['count']}", "resume",
-        f"write channel.raw v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}",
-        "rusage all", "quit", ".endc",
+        ".control", "set filetype=binary", "run", f"write channel.raw {saved}", "rusage all", "quit", ".endc",
     ]
-    text = run_deck(folder, "channel", body, conditions["header"], conditions["netlist"], int(os.environ.get("CHANNEL_MINUTES", "170")))
-    found = {}
-    for name in ("gate_p", "gate_n", "vcm"):
-        value = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not value:
-            raise BenchError(f"{name} was not measured")
-        found[name] = float(value[1])
-    offsets = [1e3 * (found["gate_p"] - found["vcm"]), 1e3 * (found["gate_n"] - found["vcm"])]
-    for side, offset in zip("pn", offsets):
-        print(f"gate_offset_{side}_mv = {offset:.4f}")
-    return offsets, start
+    return body, start
+
+
+def channel(folder, conditions, code, settings, release):
+    """Every segment in a folder of its own, side by side, one ngspice thread each; their gate
+    offsets before the stimulus, and each segment's folder and stimulus start."""
+    runs = []
+    for name, points, windows in segments():
+        where = folder / name
+        where.mkdir(exist_ok=True)
+        shutil.copy(folder / "logic.vvp", where / "logic.vvp")
+        body, start = channel_body(conditions, code, settings, release, points)
+        runs.append((name, where, start, windows, segment_periods(points),
+                     start_deck(where, "channel", body, conditions["header"], conditions["netlist"])))
+    texts, failures = [], []
+    for name, where, start, windows, periods, started in runs:
+        try:
+            texts.append(finish_deck(where, "channel", started, int(os.environ.get("CHANNEL_MINUTES", "100"))))
+        except BenchError as error:
+            failures.append(str(error))
+    if failures:
+        raise BenchError("; ".join(failures))
+    worst = []
+    for (name, where, start, windows, periods, _), text in zip(runs, texts):
+        found = {}
+        for quantity in ("gate_p", "gate_n", "vcm"):
+            value = re.search(rf"(?m)^{quantity}\s*=\s*(\S+)", text)
+            if not value:
+                raise BenchError(f"{quantity} was not measured in segment {name}")
+            found[quantity] = float(value[1])
+        offsets = [1e3 * (found["gate_p"] - found["vcm"]), 1e3 * (found["gate_n"] - found["vcm"])]
+        for side, offset in zip("pn", offsets):
+            print(f"{name}_gate_offset_{side}_mv = {offset:.4f}")
+        worst.append(max(abs(value) for value in offsets))
+    return max(worst), [(name, where, start, windows, periods) for name, where, start, windows, periods, _ in runs]
 
 
 def toggle_checks(vectors, vdd, release):
@@ -328,7 +434,7 @@ def toggle_checks(vectors, vdd, release):
     return spurious, missed
 
 
-def agreement(folder, vdd, release, start):
+def agreement(folder, vdd, release, start, windows, periods, name):
     vectors = rawfile.read(folder / "channel.raw")
     time = vectors["time"]
     events = toggle_checks(vectors, vdd, release)
@@ -345,13 +451,14 @@ def agreement(folder, vdd, release, start):
         raise BenchError("the logic's edges do not line up with clk_ss in the waveform")
     valid = np.nonzero(log[:, 3] == 1)[0]
     valid = valid[(index[valid] >= latency) & (edges[index[valid] - latency] > start)]
-    if len(valid) < 6 * PERIODS:
-        raise BenchError(f"only {len(valid)} decoded samples after the stimulus starts")
+    if len(valid) < 6 * periods:
+        raise BenchError(f"only {len(valid)} decoded samples after the stimulus starts in segment {name}")
     sample_times = edges[index[valid] - latency]
     difference = vectors["v(inp)"] - vectors["v(inn)"]
-    for (first, last, sign), name in zip(steps()[:2], ("pin_plus_mv", "pin_minus_mv")):
-        window = (time > start + (first + 0.2 * (last - first)) * PERIOD) & (time < start + last * PERIOD)
-        print(f"{name} = {1e3 * np.mean(difference[window]):.2f}")
+    for window_name, first, last in windows:
+        if window_name in ("plus", "minus"):
+            window = (time > start + (first + 0.2 * (last - first)) * PERIOD) & (time < start + last * PERIOD)
+            print(f"pin_{window_name}_mv = {1e3 * np.mean(difference[window]):.2f}")
     # The level shifters report each ring crossing some 10 ns late, so the readout sees the ring
     # as it was that long before the sampling edge. Their delay is measured here from the ring and
     # level-shifter waveforms, and the ring's count is taken that much before each edge; the count
@@ -365,15 +472,15 @@ def agreement(folder, vdd, release, start):
         raw_error, _ = phase_count.compare(log[valid, column], phase_count.count_at(ring_steps, sample_times))
         counts = phase_count.count_at(ring_steps, sample_times - delay)
         error, slips = phase_count.compare(log[valid, column], counts)
-        print(f"ring_{ring}_readout_delay_ns = {delay * 1e9:.3f}")
-        print(f"ring_{ring}_error_at_edge_lsb = {raw_error:.3f}")
-        print(f"ring_{ring}_error_lsb = {error:.3f}")
-        print(f"ring_{ring}_steps = {counts[-1] - counts[0]}")
-        for (first, last, sign), name in zip(steps(), ("plus", "minus", "zero")):
+        print(f"{name}_ring_{ring}_readout_delay_ns = {delay * 1e9:.3f}")
+        print(f"{name}_ring_{ring}_error_at_edge_lsb = {raw_error:.3f}")
+        print(f"{name}_ring_{ring}_error_lsb = {error:.3f}")
+        print(f"{name}_ring_{ring}_steps = {counts[-1] - counts[0]}")
+        for window_name, first, last in windows:
             window = ring_steps[(ring_steps > start + first * PERIOD + 100e-9) & (ring_steps < start + last * PERIOD)]
             if len(window) < 17:
-                raise BenchError(f"ring {ring} made {len(window)} steps on the {name} step")
-            print(f"ring_{ring}_{name}_mhz = {(len(window) - 1) / (window[-1] - window[0]) / 16e6:.4f}")
+                raise BenchError(f"ring {ring} made {len(window)} steps on the {window_name} step of segment {name}")
+            print(f"ring_{ring}_{window_name}_mhz = {(len(window) - 1) / (window[-1] - window[0]) / 16e6:.4f}")
         worst, missed = max(worst, error), missed + slips
     return worst, missed, events
 
@@ -403,11 +510,15 @@ def main():
     print(f"release_us = {release * 1e6:.4f}")
     search_cpu = cpu_seconds()
     print(f"search_cpu_seconds = {search_cpu:.0f}")
-    offsets, start = channel(folder, conditions, code, settings, release)
+    worst_offset, runs = channel(folder, conditions, code, settings, release)
     print(f"run_cpu_seconds = {cpu_seconds() - search_cpu:.0f}")
-    if max(abs(value) for value in offsets) > 2:
-        raise BenchError(f"gate minus vcm is {max(map(abs, offsets)):.2f} mV before the stimulus, above 2 mV")
-    error, missed, (spurious, unanswered) = agreement(folder, conditions["vdd"], release, start)
+    if worst_offset > 2:
+        raise BenchError(f"gate minus vcm is {worst_offset:.2f} mV before the stimulus, above 2 mV")
+    error, missed, spurious, unanswered = 0.0, 0, 0, 0
+    for name, where, start, windows, periods in runs:
+        found = agreement(where, conditions["vdd"], release, start, windows, periods, name)
+        error, missed = max(error, found[0]), missed + found[1]
+        spurious, unanswered = spurious + found[2][0], unanswered + found[2][1]
     print(f"spurious_toggles = {spurious}")
     print(f"missed_toggles = {unanswered}")
     print(f"code_error_lsb = {error:.3f}")

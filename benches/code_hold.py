@@ -30,7 +30,7 @@ def header_at(conditions, vdd, temp, name):
 
 
 def edges_per_period(folder, code, vdd):
-    vectors = rawfile.read(folder / f"search{code}.raw")
+    vectors = channel.search_raw(folder, code)
     time, clock, master = vectors["time"], vectors["v(clk_ss)"], vectors["v(mclk)"]
     starts = phase_count.rising_edges(time, master, vdd / 2)
     rising = phase_count.rising_edges(time, clock, vdd / 2)

@@ -20,7 +20,7 @@ def folder_of(out):
 def main(run, reference, release_us=None):
     run, reference = folder_of(run), folder_of(reference)
     texts = [(folder / "command.log").read_text(errors="replace") for folder in (run, reference)]
-    logs = [np.loadtxt(folder / "cosim.log", ndmin=2) for folder in (run, reference)]
+    logs = [np.loadtxt(folder / "slice" / "cosim.log", ndmin=2) for folder in (run, reference)]
     # runs made before the bench printed its release instant name it on the command line
     release_ns = 1e3 * (float(release_us) if release_us else slices.printed(texts[0], "release_us")["release_us"])
     compared, differ, running, shift = slices.compare_words(logs[0], logs[1], release_ns)

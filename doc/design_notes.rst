@@ -254,14 +254,10 @@ Extension flip-flops at loose tolerances
 
    The local CI run of revision c879667 with reltol 5e-3, trtol 1 and a 0.5 ns step limit advanced
    the tt channel run by only 0.36 us of simulated time per minute with the other benches
-   alongside, so the 100-period run alone would have taken about 105 minutes and CI, with its code
-   search and the planted fault after it, more than its 120. Until the flip-flop problem is solved,
-   CI runs the channel with device bypass added once the gate check is taken (a ``stop`` and
-   ``resume`` in the deck's control block), which cut the counting phase's CPU by about a third on
-   the slow slices, and the bench's time limit is 95 minutes. With bypass from the start the gates
-   read 7.76 mV off vcm at tt, so bypass never covers the settling. The code agreement is still
-   judged against the ring phase of the same run, but the ring frequencies are 1 to 2% off, so
-   that run can't serve model agreement.
+   alongside, so the 100-period run alone would have taken about 105 minutes. For one landing CI
+   ran the channel with device bypass added once the gate check was taken, which leaves the ring
+   frequencies 1 to 2% off; that run is no longer used (see "Channel run in four segments" and
+   "Kit cells without capacitance" below).
 
    The bench counts clock edges after the release that no toggle follows within 2 ns
    (missed_toggles), besides toggles that follow no clock edge, and a toggle counts as following
@@ -425,3 +421,35 @@ Extension flip-flops at loose tolerances
         - none
         - 1 LSB
         - 892
+
+Channel run in four segments
+   At a 0.25 ns step limit the 100-period run takes about 100 CPU minutes at tt on a quiet core,
+   and more with the other benches beside it, which CI can't hold. The stimulus now runs as four
+   segments of 25 master periods, each from its own supply ramp and reset release, side by side
+   with one ngspice thread each: +full scale for 15 periods and then zero, the same at -full
+   scale, a ramp from -full scale to zero and one from zero to +full scale. Each segment settles
+   for 3.3 us first, so the four cost about a third more CPU than one long run, but CI waits for
+   one segment only. The code search runs four clock-generator runs at a time (codes 4, 7, 10 and
+   16 first, then every code left between the fastest failing and the slowest passing code with
+   the code two faster than each), so it ends after two rounds for the codes seen so far. At
+   sf, 1.5 V, -20 C it chose code 9 as before in 4.7 minutes against about 14 (crossed
+   code_search, 960 CPU seconds).
+
+Kit cells without capacitance
+   The first run in four segments (tt, reltol 5e-3, trtol 1, 0.25 ns step limit, the kit's
+   netlists) missed three extension toggles in 35 us of channel time, so the decoder lost cycles
+   (code error 608 LSB, 69 lost cycles). There ext_r of ring n saw a clean clock edge at
+   8,550.85 ns and stayed high. The same deck with eight inner nodes of that flip-flop saved took
+   slightly different time points and toggled there, so the event depends on where the time
+   points fall. The saved nodes show why: the kit's netlists of its standard cells carry no
+   junction areas and no wire capacitance, so a flip-flop's inner nodes settle in a few ps, and at
+   a 0.25 ns step the trapezoidal rule rings on them. After the clock's falling edge at 8,485.5 ns
+   the inner clock (a_27_47#) overshot to 1.94 V, and the master's nodes swung by up to 50 mV
+   from one step to the next, decaying by only about 7% a step. Gear integration on the same
+   slice was clean but took 1.5 times the CPU.
+
+   Every bench now takes the six kit cells that the project uses (dfrbp_1, xor2_1, buf_1, buf_2,
+   clkbuf_2 and inv_2) as Magic extracts them from the kit's layouts, with junction areas and
+   every wire capacitance (``make kitcells``, ahead of the kit's netlists through ``[spice]
+   include``). That is the more faithful circuit, and it slows those nodes to tens of ps. Power
+   at tt rose from 223.6 to 230.0 uW (power bench, schematic).

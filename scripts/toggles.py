@@ -38,10 +38,13 @@ def spurious(time, clock, output, threshold, window=2e-9):
 
 
 def missed(time, clock, output, threshold, window=2e-9, after=0.0):
-    """Times of rising clock edges after 'after' that no output toggle follows within window."""
+    """Times of rising clock edges after 'after' that no output toggle follows within window.
+
+    An edge less than window before the end of the record can't be answered in it and is left out.
+    """
     time, clock, output = _checked(time, clock, output)
     edges, edge_steps = _crossings(time, clock, threshold, both=False)
     toggles, toggle_steps = _crossings(time, output, threshold, both=True)
     first = np.searchsorted(toggle_steps, edge_steps, side="left")
     lag = np.where(first < len(toggles), toggles[np.minimum(first, len(toggles) - 1)] - edges, np.inf)
-    return edges[(edges > after) & (lag > window)]
+    return edges[(edges > after) & (edges <= time[-1] - window) & (lag > window)]

@@ -64,3 +64,13 @@ def test_clock_edge_without_toggle_is_missed():
     assert toggles.missed(TIME, CLOCK, output, 0.9, after=70e-9).size == 0
     clean = toggle(TIME, [20.6e-9, 60.6e-9, 100.6e-9, 140.6e-9])
     assert toggles.missed(TIME, CLOCK, clean, 0.9).size == 0
+
+
+def test_clock_edge_at_the_end_of_the_record_is_left_out():
+    time = np.arange(0, 150e-9, 0.05e-9)
+    clock = square(time, [20e-9, 60e-9, 100e-9, 149e-9], 10e-9)
+    output = toggle(time, [20.6e-9, 60.6e-9, 100.6e-9])
+    assert toggles.missed(time, clock, output, 0.9).size == 0
+    # the same edge 3 ns before the end must be answered
+    clock = square(time, [20e-9, 60e-9, 100e-9, 146e-9], 10e-9)
+    assert toggles.missed(time, clock, output, 0.9) == pytest.approx([146e-9], abs=0.1e-9)

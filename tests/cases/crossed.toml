@@ -61,6 +61,11 @@ temp = 85
 res = "high"
 cap = "high"
 
+# The kit's standard cells as extracted from their layouts (make kitcells), ahead of the kit's
+# own netlists in every deck
+[spice]
+include = ["build/kit/std_cells.spice"]
+
 [library]
 cells = ["gm_half", "cm_bias", "ring", "level_shifter", "gray_encoder", "sampler",
          "delay_buffer", "idac", "delay_line", "xor_tree"]
