@@ -9,9 +9,9 @@ VENV := build/venv
 # the benches and script tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists kitcells logic channel slices crossed test script-tests decoder-tests signoff
+.PHONY: all netlists kitcells logic layout channel slices crossed test script-tests decoder-tests signoff
 
-all: netlists kitcells logic $(VENV)/.done
+all: netlists kitcells logic layout $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
@@ -46,6 +46,24 @@ build/kit/std_cells.spice: spice/kit_cells.tcl
 	  grep -q '^.subckt sky130_fd_sc_hd__'$$cell sky130_fd_sc_hd__$$cell.spice || exit 1; \
 	done
 	cat $(addprefix $(@D)/sky130_fd_sc_hd__,$(addsuffix .spice,$(KIT_CELLS))) > $@
+
+# the drawn core: GDS from the Magic script, and the schematic that LVS compares it with
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds build/lvs/core.spice
+
+build/layout/core.gds: layout/core.tcl $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/core.log; exit 1; }
+
+# LVS refuses ideal elements, so the estimated wire loads (cw_* and the c* loads) are left out,
+# and the top cells' commented subcircuit lines are restored
+LVS_CELLS := gm_half cm_bias ring
+build/lvs/core.spice: spice/core.spice $(addprefix build/netlist/,$(addsuffix .spice,$(LVS_CELLS)))
+	@mkdir -p $(@D)
+	{ cat spice/core.spice; for cell in $(LVS_CELLS); do \
+	  sed -E 's/^\*\*\.(subckt|ends)/.\1/' build/netlist/$$cell.spice | grep -v -E '^[cC]|^\.end$$'; \
+	done; } > $@
 
 # the logic builds on its own too, so a syntax slip shows before any simulation
 logic: build/logic/pintail_logic.vvp

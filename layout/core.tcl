@@ -1,0 +1,282 @@
+# Layout of the pintail-mic core, drawn with the kit's device generators
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+# a core.mag left from an earlier run would be loaded under the new drawing
+file delete {*}[glob -nocomplain *.mag core.gds]
+
+# pitches (um)
+set unit_pitch 3.8
+set strip_pitch 3.0
+set device_gap 1.2
+set track_pitch 0.8
+set column_pitch 1.2
+set row_gap 3.0
+set tap_margin 1.5
+set ring_gap 6.0
+
+proc grid {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# contact of the kit's size centred on a point
+proc contact {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $kind]
+    box [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+    sky130::${kind}_draw
+}
+
+proc device_cell {args} {
+    global cells
+    if {![info exists cells($args)]} {
+        set model [lindex $args 0]
+        set cells($args) [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}[lrange $args 1 end]]
+    }
+    return $cells($args)
+}
+
+load core
+tech unlock *
+
+# Rows, top to bottom. A transistor is {model w l drain gate source}, a strip is
+# {res w l end end}. Gates leave upwards, sources, drains and strip ends downwards
+# except a strip's first end.
+proc unit {net drain source} {list pfet_01v8_lvt 11.5 2.2 $drain $net $source}
+set pair {}
+lappend pair [unit vdd vdd vdd]
+foreach half {p n n p p n n p p n n p p n n p p n n p} {
+    lappend pair [unit in$half top_$half source_$half]
+}
+lappend pair [unit vdd vdd vdd]
+
+set strip {res 1.41 42.4}
+set resistors [list \
+    [concat $strip vdd chain1] [concat $strip chain2 chain1] \
+    [concat $strip vdd source_p] [concat $strip vdd source_n] \
+    [concat $strip vdd source_n] [concat $strip vdd source_p] \
+    [concat $strip chain2 chain3] [concat $strip chain4 chain3] \
+    [concat $strip chain4 replica_source]]
+
+set bias_vdd {
+    {pfet_01v8_lvt 11.5 2.2 vcm vcm replica_source}
+    {pfet_01v8_lvt 3 10 vdd vcm vdd}
+    {pfet_01v8_lvt 0.42 4 sense vcm vdd}
+    {pfet_01v8 0.42 0.5 pull sense vdd}
+    {pfet_01v8 0.42 0.15 reset rst_n vdd}
+}
+set bias_vcm {
+    {pfet_01v8 0.42 1 mid_p mid_p vcm}
+    {pfet_01v8 0.42 1 mid_p mid_p inp}
+    {pfet_01v8 0.42 0.15 inp rst_n vcm}
+    {pfet_01v8 0.42 0.15 inn rst_n vcm}
+    {pfet_01v8 0.42 1 mid_n mid_n inn}
+    {pfet_01v8 0.42 1 mid_n mid_n vcm}
+}
+set bias_isolated {
+    {nfet_01v8_lvt 0.42 0.15 inp reset vcm}
+    {nfet_01v8_lvt 0.63 0.15 vcm rst_n vcm}
+    {nfet_01v8_lvt 0.42 0.15 inn reset vcm}
+}
+set bias_vss {
+    {nfet_01v8 2 4 ibias ibias vss}
+    {nfet_01v8 2 4 vcm ibias vss}
+    {nfet_01v8 2 4 vcm ibias vss}
+    {nfet_01v8 2 4 vcm ibias vss}
+    {nfet_01v8 2 4 vcm ibias vss}
+    {nfet_01v8 0.7 4 sense ibias vss}
+    {nfet_01v8 1 4 pull ibias vss}
+    {nfet_01v8 0.42 0.15 pull rst_n vss}
+    {nfet_01v8 2 0.5 vcm pull vss}
+    {nfet_01v8 0.42 0.15 reset rst_n vss}
+}
+
+# row name, devices, pitch (0 packs by size), well kind and its nets
+set rows [list \
+    [list pair $pair $unit_pitch nwell vdd] \
+    [list resistors $resistors $strip_pitch substrate vss] \
+    [list bias_vdd $bias_vdd 0 nwell vdd] \
+    [list bias_vcm $bias_vcm 0 nwell vcm] \
+    [list bias_isolated $bias_isolated 0 isolated {vdd vcm}] \
+    [list bias_vss $bias_vss 0 substrate vss]]
+
+# outline of a device about its centre: half width, bottom, top
+proc outline {device} {
+    lassign $device model w l
+    if {$model eq "res"} {return {0.71 -23.3 23.3}}
+    list [expr {$l / 2.0 + 0.29}] [expr {-$w / 2.0 - 0.25}] [expr {$w / 2.0 + 0.5}]
+}
+
+# terminals of a placed device: {net x y direction}
+proc terminals {device x y} {
+    lassign $device model w l first second third
+    if {$model eq "res"} {
+        return [list [list $first $x [expr {$y + 22.2}] up] [list $second $x [expr {$y - 22.2}] down]]
+    }
+    set side [expr {$l / 2.0 + 0.145}]
+    list [list $first [expr {$x + $side}] [expr {$y - 0.17}] down] \
+         [list $second $x [expr {$y + $w / 2.0 + 0.13}] up] \
+         [list $third [expr {$x - $side}] [expr {$y - 0.17}] down]
+}
+
+# Track nets of every row, then the columns that join rows
+set tracks {}
+set top 0.0
+foreach row $rows {
+    lassign $row name devices pitch well wellnets
+    set positions {}
+    set x 0.0
+    set height 0.0
+    foreach device $devices {
+        lassign [outline $device] half bottom upper
+        if {$pitch > 0} {
+            lappend positions [expr {$x + $half}]
+            set x [expr {$x + $pitch}]
+        } else {
+            lappend positions [expr {$x + $half}]
+            set x [expr {$x + 2 * $half + $device_gap}]
+        }
+        set height [expr {max($height, $upper - $bottom)}]
+    }
+    set width [expr {[lindex $positions end] + $half - 0.0}]
+    set shift [expr {-$width / 2.0}]
+
+    set up {}
+    set down {}
+    foreach device $devices {
+        foreach terminal [terminals $device 0 0] {
+            lassign $terminal net
+            if {[lindex $terminal 3] eq "up"} {
+                if {$net ni $up} {lappend up $net}
+            } elseif {$net ni $down} {lappend down $net}
+        }
+    }
+    set margin [expr {$well eq "isolated" ? $tap_margin + 2.5 : $tap_margin}]
+    foreach net $wellnets {if {$net ni $down} {lappend down $net}}
+
+    set upper_tracks [expr {$top - 0.6}]
+    set ring_top [expr {$upper_tracks - [llength $up] * $track_pitch - 0.6}]
+    set base [expr {$ring_top - $margin - $height}]
+    set ring_bottom [expr {$base - $margin}]
+    set lower_tracks [expr {$ring_bottom - 1.2}]
+    set top [expr {$lower_tracks - [llength $down] * $track_pitch - $row_gap}]
+
+    set terminals {}
+    foreach device $devices position $positions {
+        lassign [outline $device] half bottom upper
+        set x [expr {$position + $shift}]
+        set y [expr {$base - $bottom}]
+        lassign $device model w l
+        if {$model eq "res"} {
+            set cell [device_cell res_high_po_1p41 l $l guard 0]
+        } else {
+            # the generators divide w and l as given, so integers must not reach them
+            set cell [device_cell $model w [expr {double($w)}] l [expr {double($l)}] nf 1 guard 0 topc 1 botc 0]
+        }
+        box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+        set found [terminals $device $x $y]
+        lappend terminals {*}$found
+        # source and drain on one net share their via row
+        if {$model ne "res" && [lindex $device 3] eq [lindex $device 5]} {
+            lappend bridges [list [lindex $device 3] [lindex $found 2 1] [lindex $found 0 1]]
+        }
+    }
+
+    # well ties on the ring's lower side, kit guard rings
+    set left [expr {$shift - $margin}]
+    set right [expr {-$shift + $margin}]
+    box [grid $left]um [grid $ring_bottom]um [grid $right]um [grid $ring_top]um
+    switch $well {
+        nwell {sky130::nwell_draw}
+        substrate {sky130::subconn_guard_draw}
+        isolated {
+            sky130::deep_nwell_draw
+            box [grid [expr {$left + 2.5}]]um [grid [expr {$ring_bottom + 2.5}]]um \
+                [grid [expr {$right - 2.5}]]um [grid [expr {$ring_top - 2.5}]]um
+            sky130::subconn_guard_draw
+        }
+    }
+    foreach net $wellnets inset {0.0 2.5} {
+        if {$net eq ""} break
+        set x [expr {$left + $inset + 0.6}]
+        # the deep nwell's tap ring sits 0.03 um outside its box
+        set y [expr {$ring_bottom + $inset - ($well eq "isolated" && $inset == 0 ? 0.03 : 0.0)}]
+        contact mcon $x $y
+        lappend terminals [list $net $x $y down]
+    }
+
+    # tracks on metal2, stubs on metal1
+    foreach terminal $terminals {
+        lassign $terminal net x y direction
+        if {$direction eq "up"} {
+            set track [expr {$upper_tracks - [lsearch $up $net] * $track_pitch}]
+            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$track + 0.13}]
+        } else {
+            set track [expr {$lower_tracks - [lsearch $down $net] * $track_pitch}]
+            rect metal1 [expr {$x - 0.115}] [expr {$track - 0.13}] [expr {$x + 0.115}] $y
+        }
+        contact via1 $x $track
+        dict lappend tracks "$net $track" $x
+    }
+    if {[info exists bridges]} {
+        foreach bridge $bridges {
+            lassign $bridge net from to
+            set track [expr {$lower_tracks - [lsearch $down $net] * $track_pitch}]
+            rect metal1 $from [expr {$track - 0.13}] $to [expr {$track + 0.13}]
+        }
+        unset bridges
+    }
+    set edge($name) [list $left $right]
+}
+set center_half [expr {max(-[lindex $edge(pair) 0], [lindex $edge(pair) 1])}]
+
+# Columns on metal3, p nets left and n nets right, mirrored
+set columns {}
+foreach {left right} {
+    top_p top_n  source_p source_n  inp inn  vdd vss  vcm rst_n
+    mid_p mid_n  ibias pull  sense reset  replica_source {}
+} {
+    set index [expr {[llength $columns] / 4}]
+    set x [expr {$center_half + 2.0 + $index * $column_pitch}]
+    lappend columns $left [expr {-$x}]
+    if {$right ne ""} {lappend columns $right $x}
+}
+
+dict for {key xs} $tracks {
+    lassign $key net y
+    if {[dict exists $columns $net]} {lappend xs [dict get $columns $net]}
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    rect metal2 [expr {$low - 0.18}] [expr {$y - 0.15}] [expr {$high + 0.18}] [expr {$y + 0.15}]
+    if {[dict exists $columns $net]} {
+        set x [dict get $columns $net]
+        contact via2 $x $y
+        dict lappend spans $net $y
+    }
+}
+dict for {net ys} $spans {
+    set x [dict get $columns $net]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    rect metal3 [expr {$x - 0.15}] [expr {$low - 0.5}] [expr {$x + 0.15}] [expr {$high + 0.5}]
+    dict set column_top $net $high
+}
+
+# Port labels on the column tops
+foreach net {vdd inp inn ibias rst_n top_p top_n vss} {
+    set x [dict get $columns $net]
+    set y [dict get $column_top $net]
+    box [grid [expr {$x - 0.15}]]um [grid [expr {$y}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.2}]]um
+    label $net c metal3
+    port make
+}
+
+select top cell
+puts "core bbox [box values]"
+gds write core.gds
+quit -noprompt
