@@ -4,7 +4,11 @@ set out [file join $root build layout]
 file mkdir $out
 cd $out
 # a core.mag left from an earlier run would be loaded under the new drawing
-file delete {*}[glob -nocomplain *.mag core.gds]
+file delete {*}[glob -nocomplain *.mag core.gds ring.gds]
+
+# the ring cell, from its own script
+set out_dir $out
+source [file join $root layout ring.tcl]
 
 # pitches (um)
 set unit_pitch 3.8
@@ -15,6 +19,7 @@ set column_pitch 1.2
 set row_gap 3.0
 set tap_margin 1.5
 set ring_gap 6.0
+set ring_guard 1.5
 
 proc grid {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
 
@@ -42,6 +47,9 @@ proc device_cell {args} {
 
 load core
 tech unlock *
+set tracks {}
+set spans {}
+set column_top {}
 
 # Rows, top to bottom. A transistor is {model w l drain gate source}, a strip is
 # {res w l end end}. Gates leave upwards, sources, drains and strip ends downwards
@@ -254,11 +262,70 @@ dict for {key xs} $tracks {
     set high [tcl::mathfunc::max {*}$xs]
     rect metal2 [expr {$low - 0.18}] [expr {$y - 0.15}] [expr {$high + 0.18}] [expr {$y + 0.15}]
     if {[dict exists $columns $net]} {
-        set x [dict get $columns $net]
-        contact via2 $x $y
+        contact via2 [dict get $columns $net] $y
         dict lappend spans $net $y
     }
 }
+
+# Rings below the rows, mirrored, with their stage ends towards the axis and clear of the
+# columns. Strap rails on metal2 join their top rails to the top_p and top_n columns and
+# their vss rails to each other.
+load ring
+select top cell
+lassign [box values] ring_x1 ring_y1 ring_x2 ring_y2
+proc local {pin} {
+    findlabel $pin
+    lassign [box values] x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]
+}
+set top_rail [lindex [local top] 1]
+set vss_rail [lindex [local vss] 1]
+set phases {}
+foreach pin {p n} {
+    for {set stage 7} {$stage >= 0} {incr stage -1} {
+        lappend phases $pin $stage {*}[local $pin\[$stage\]]
+    }
+}
+load core
+
+set ring_x [expr {max(-[tcl::mathfunc::min {*}[dict values $columns]], [tcl::mathfunc::max {*}[dict values $columns]]) + $ring_gap}]
+set origin_y [expr {$top - $ring_gap - $ring_y2 / 200.0}]
+set vss_y [expr {$origin_y + $vss_rail}]
+set top_y [expr {$origin_y + $top_rail}]
+foreach side {p n} sign {-1 1} {
+    set origin_x [expr {$sign * ($ring_x - $ring_x1 / 200.0)}]
+    box [grid $origin_x]um [grid $origin_y]um [grid $origin_x]um [grid $origin_y]um
+    select cell [getcell ring [expr {$sign < 0 ? "h" : "0"}] child 0 0 parent [grid $origin_x]um [grid $origin_y]um]
+    identify xring_$side
+    lassign [box values] x1 y1 x2 y2
+    set inner [expr {$sign * $ring_x}]
+
+    # guard ring on vss between the ring and the rest of the core
+    box [grid [expr {$x1 / 200.0 - $ring_guard}]]um [grid [expr {$y1 / 200.0 - $ring_guard}]]um \
+        [grid [expr {$x2 / 200.0 + $ring_guard}]]um [grid [expr {$y2 / 200.0 + $ring_guard}]]um
+    sky130::subconn_guard_draw
+    set guard_x [expr {$inner - $sign * $ring_guard}]
+    contact mcon $guard_x $vss_y
+    contact via1 $guard_x $vss_y
+
+    set column [dict get $columns top_$side]
+    rect metal2 [expr {min($column, $inner + $sign * 2.0) - 0.2}] [expr {$top_y - 0.3}] \
+        [expr {max($column, $inner + $sign * 2.0) + 0.2}] [expr {$top_y + 0.3}]
+    contact via2 $column $top_y
+    dict lappend spans top_$side $top_y
+
+    # phase outputs labelled over the ring's own pins
+    foreach {pin stage x y} $phases {
+        set x [expr {$origin_x + $sign * $x}]
+        set y [expr {$origin_y + $y}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        label $side$pin$stage c metal3
+    }
+}
+rect metal2 [expr {-$ring_x - 2.0}] [expr {$vss_y - 0.3}] [expr {$ring_x + 2.0}] [expr {$vss_y + 0.3}]
+contact via2 [dict get $columns vss] $vss_y
+dict lappend spans vss $vss_y
+
 dict for {net ys} $spans {
     set x [dict get $columns $net]
     set low [tcl::mathfunc::min {*}$ys]
@@ -273,7 +340,6 @@ foreach net {vdd inp inn ibias rst_n top_p top_n vss} {
     set y [dict get $column_top $net]
     box [grid [expr {$x - 0.15}]]um [grid [expr {$y}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.2}]]um
     label $net c metal3
-    port make
 }
 
 select top cell
