@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches and script tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists kitcells logic layout channel slices crossed test script-tests decoder-tests signoff
+.PHONY: all netlists kitcells logic layout layout-png channel slices crossed test script-tests decoder-tests signoff
 
 all: netlists kitcells logic layout $(VENV)/.done
 
@@ -55,6 +55,10 @@ build/layout/core.gds: layout/core.tcl $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/core.log; exit 1; }
+
+# picture of the core for the documents, with KLayout's Python
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) scripts/core_png.py build/layout/core.gds doc/core_layout.png
 
 # LVS refuses ideal elements, so the estimated wire loads (cw_* and the c* loads) are left out,
 # and the top cells' commented subcircuit lines are restored

@@ -11,19 +11,67 @@ from scripts.aweight import integrate
 HALVES = re.compile(r"\.xgm_[pn]\.")
 PFET = re.compile(r"^onoise\.m\..*pfet_01v8\w*$")
 RESISTOR = re.compile(r"^onoise_r\..*\.(rbody|rhead)$")
+DEVICE = re.compile(r"^onoise(?:\.m|_r)\.xcore\.(x[^.]+)\.")
 
 
-def contributions(vectors, pattern):
-    names = [name for name in vectors if pattern.match(name) and HALVES.search(name)]
+def statements(text):
+    """SPICE statements with continuation lines joined, comments dropped."""
+    joined = re.sub(r"\n\+", " ", text)
+    return [line.split() for line in joined.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def flat_transconductor(text, subckt="core"):
+    """Instances of the input units and their degeneration strips in a flat (extracted) core.
+
+    A unit is a pfet whose gate is inp or inn and whose drain or source is top_p or top_n;
+    a strip is a poly resistor on the other channel terminal of such a unit.
+    """
+    devices = []
+    inside = False
+    for words in statements(text):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == subckt
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
+            devices.append((keyword, model, [node.lower() for node in words[1:words.index(model)]] if model else []))
+    units, sources = set(), set()
+    for name, model, nodes in devices:
+        if "pfet" in model and len(nodes) == 4 and nodes[1] in ("inp", "inn"):
+            channel = {nodes[0], nodes[2]}
+            if channel & {"top_p", "top_n"}:
+                units.add(name)
+                sources |= channel - {"top_p", "top_n"}
+    strips = {name for name, model, nodes in devices if "res_high_po" in model and set(nodes[:2]) & sources}
+    return units, strips
+
+
+def contributions(vectors, pattern, chosen):
+    names = [name for name in vectors if pattern.match(name) and chosen(name)]
     return names, sum((vectors[name] ** 2 for name in names), np.zeros_like(vectors["frequency"]))
 
 
 def main():
     vectors = common.waveforms("noise.raw")
+    if any(HALVES.search(name) for name in vectors):
+        def chosen(name):
+            return bool(HALVES.search(name))
+    else:
+        # an extracted core is flat, so the halves are found by their connections
+        units, strips = flat_transconductor((common.folder() / "cells.spice").read_text(errors="replace"))
+        if len(units) != 20 or len(strips) != 4:
+            raise common.PostError(f"found {len(units)} input units and {len(strips)} degeneration strips in the core, not 20 and 4")
+        instances = units | strips
+
+        def chosen(name):
+            found = DEVICE.match(name)
+            return bool(found) and found.group(1) in instances
     frequency = np.real(vectors["frequency"])
     gain = np.real(vectors["onoise_spectrum"]) / np.real(vectors["inoise_spectrum"])
-    pfets, pfet_power = contributions(vectors, PFET)
-    resistors, resistor_power = contributions(vectors, RESISTOR)
+    pfets, pfet_power = contributions(vectors, PFET, chosen)
+    resistors, resistor_power = contributions(vectors, RESISTOR, chosen)
     if not pfets or not resistors:
         raise common.PostError(f"found {len(pfets)} pfet and {len(resistors)} resistor contributions of the transconductor")
     pfet_uv = integrate(frequency, np.sqrt(pfet_power) / gain) * 1e6

@@ -24,7 +24,8 @@ of earlier advances.
 
 ## Results
 
-Every figure comes from a simulation of the schematics (estimated wire loads, no layout yet).
+Apart from the drawn core below, every figure comes from a simulation of the schematics
+(estimated wire loads).
 The table gives the figures of the local `.ci/run` of 2026-12-20 on revision c879667, whose
 benches are those of this revision except for the channel run's settings. Corners: tt is
 typical, 1.8 V, 27 C; slow is ss, 1.5 V, -20 C, resistors and capacitors high; fast is ff,
@@ -66,6 +67,26 @@ at fs, 1.5 V, -20 C and full scale, and a gate offset of -2.47 mV after the rele
 85 C. Fixes for both were simulated on a copy and are described in `doc/crossed_corners.rst`;
 they are not in the cells yet and stand in `signoff/pending`.
 
+### Drawn core
+
+`layout/core.tcl` draws the core with the kit's device generators in Magic (`make layout`), and
+places the ring cell of `layout/ring.tcl` twice, mirrored. The twenty input units form one row in
+the pattern ABBA five times with a dummy at each end, the four degeneration strips are
+interleaved (p n n p) beside the replica chain, and the bias rows sit between the pair and the
+rings, each in its own well with a tap ring. Ring p is on the left and ring n on the right, each
+inside a vss guard ring. `doc/core_layout.png` shows it (`make layout-png`).
+`signoff/core.toml` holds the extracted core to the noise row:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic | no violation |
+| LVS against `core.spice` without wire loads | 247 devices and 40 ports match |
+| area | 119,730 um2 (about 563 um by 212 um) |
+| input_noise on the extracted core, tt / slow / fast | 2.66 / 2.39 / 2.88 uVrms (at most 12) |
+| planted fault `core_crossed_finger` | caught by LVS |
+
+The benches of `signoff/pintail.toml` still simulate the core's schematic.
+
 ## Set-up
 
 Two commands do all set-up on a fresh machine with the project's tools (ngspice, xschem, Icarus
@@ -97,5 +118,6 @@ corners (doc/crossed_corners.rst).
 | `rtl/`, `tb/` | synthesisable logic, its d_cosim wrapper for the channel bench and the decoder's directed cases |
 | `benches/` | ngspice decks, their post scripts, the channel and code-hold command benches and the slice comparison |
 | `scripts/`, `tests/` | measurement code (raw files, phase counts, frequency, HD3, A-weighting, flip-flop toggles, slice comparison) and its tests; `tests/cases/` holds the decoder's listed misses and the crossed corners |
-| `signoff/` | the configuration, the locked limits copy and the open items |
+| `layout/` | Magic Tcl scripts of the core and the ring cell |
+| `signoff/` | the configurations, the locked limits copy and the open items |
 | `doc/` | design review table, design notes, crossed corners |
