@@ -20,6 +20,7 @@ set row_gap 3.0
 set tap_margin 1.5
 set ring_gap 6.0
 set ring_guard 1.5
+set well_inset 2.5
 
 proc grid {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
 
@@ -112,14 +113,15 @@ set rows [list \
     [list bias_isolated $bias_isolated 0 isolated {vdd vcm}] \
     [list bias_vss $bias_vss 0 substrate vss]]
 
-# outline of a device about its centre: half width, bottom, top
+# Outline and terminals of a device about its centre. The offsets are those of the
+# generators' output for nf 1, topc 1, botc 0: contacts 0.145 um beside the gate, the
+# gate pad 0.13 um above the channel.
 proc outline {device} {
     lassign $device model w l
     if {$model eq "res"} {return {0.71 -23.3 23.3}}
     list [expr {$l / 2.0 + 0.29}] [expr {-$w / 2.0 - 0.25}] [expr {$w / 2.0 + 0.5}]
 }
 
-# terminals of a placed device: {net x y direction}
 proc terminals {device x y} {
     lassign $device model w l first second third
     if {$model eq "res"} {
@@ -132,7 +134,6 @@ proc terminals {device x y} {
 }
 
 # Track nets of every row, then the columns that join rows
-set tracks {}
 set top 0.0
 foreach row $rows {
     lassign $row name devices pitch well wellnets
@@ -141,16 +142,11 @@ foreach row $rows {
     set height 0.0
     foreach device $devices {
         lassign [outline $device] half bottom upper
-        if {$pitch > 0} {
-            lappend positions [expr {$x + $half}]
-            set x [expr {$x + $pitch}]
-        } else {
-            lappend positions [expr {$x + $half}]
-            set x [expr {$x + 2 * $half + $device_gap}]
-        }
+        lappend positions [expr {$x + $half}]
+        set x [expr {$x + ($pitch > 0 ? $pitch : 2 * $half + $device_gap)}]
         set height [expr {max($height, $upper - $bottom)}]
     }
-    set width [expr {[lindex $positions end] + $half - 0.0}]
+    set width [expr {[lindex $positions end] + $half}]
     set shift [expr {-$width / 2.0}]
 
     set up {}
@@ -163,17 +159,18 @@ foreach row $rows {
             } elseif {$net ni $down} {lappend down $net}
         }
     }
-    set margin [expr {$well eq "isolated" ? $tap_margin + 2.5 : $tap_margin}]
+    set margin [expr {$well eq "isolated" ? $tap_margin + $well_inset : $tap_margin}]
     foreach net $wellnets {if {$net ni $down} {lappend down $net}}
 
     set upper_tracks [expr {$top - 0.6}]
-    set ring_top [expr {$upper_tracks - [llength $up] * $track_pitch - 0.6}]
-    set base [expr {$ring_top - $margin - $height}]
-    set ring_bottom [expr {$base - $margin}]
-    set lower_tracks [expr {$ring_bottom - 1.2}]
+    set tap_top [expr {$upper_tracks - [llength $up] * $track_pitch - 0.6}]
+    set base [expr {$tap_top - $margin - $height}]
+    set tap_bottom [expr {$base - $margin}]
+    set lower_tracks [expr {$tap_bottom - 1.2}]
     set top [expr {$lower_tracks - [llength $down] * $track_pitch - $row_gap}]
 
     set terminals {}
+    set bridges {}
     foreach device $devices position $positions {
         lassign [outline $device] half bottom upper
         set x [expr {$position + $shift}]
@@ -195,25 +192,25 @@ foreach row $rows {
         }
     }
 
-    # well ties on the ring's lower side, kit guard rings
+    # kit tap rings, tied on their lower side
     set left [expr {$shift - $margin}]
     set right [expr {-$shift + $margin}]
-    box [grid $left]um [grid $ring_bottom]um [grid $right]um [grid $ring_top]um
+    box [grid $left]um [grid $tap_bottom]um [grid $right]um [grid $tap_top]um
     switch $well {
         nwell {sky130::nwell_draw}
         substrate {sky130::subconn_guard_draw}
         isolated {
             sky130::deep_nwell_draw
-            box [grid [expr {$left + 2.5}]]um [grid [expr {$ring_bottom + 2.5}]]um \
-                [grid [expr {$right - 2.5}]]um [grid [expr {$ring_top - 2.5}]]um
+            box [grid [expr {$left + $well_inset}]]um [grid [expr {$tap_bottom + $well_inset}]]um \
+                [grid [expr {$right - $well_inset}]]um [grid [expr {$tap_top - $well_inset}]]um
             sky130::subconn_guard_draw
         }
     }
-    foreach net $wellnets inset {0.0 2.5} {
+    foreach net $wellnets inset [list 0.0 $well_inset] {
         if {$net eq ""} break
         set x [expr {$left + $inset + 0.6}]
         # the deep nwell's tap ring sits 0.03 um outside its box
-        set y [expr {$ring_bottom + $inset - ($well eq "isolated" && $inset == 0 ? 0.03 : 0.0)}]
+        set y [expr {$tap_bottom + $inset - ($well eq "isolated" && $inset == 0 ? 0.03 : 0.0)}]
         contact mcon $x $y
         lappend terminals [list $net $x $y down]
     }
@@ -231,13 +228,10 @@ foreach row $rows {
         contact via1 $x $track
         dict lappend tracks "$net $track" $x
     }
-    if {[info exists bridges]} {
-        foreach bridge $bridges {
-            lassign $bridge net from to
-            set track [expr {$lower_tracks - [lsearch $down $net] * $track_pitch}]
-            rect metal1 $from [expr {$track - 0.13}] $to [expr {$track + 0.13}]
-        }
-        unset bridges
+    foreach bridge $bridges {
+        lassign $bridge net from to
+        set track [expr {$lower_tracks - [lsearch $down $net] * $track_pitch}]
+        rect metal1 $from [expr {$track - 0.13}] $to [expr {$track + 0.13}]
     }
     set edge($name) [list $left $right]
 }
