@@ -18,7 +18,7 @@ set track_pitch 0.8
 set column_pitch 1.2
 set row_gap 3.0
 set tap_margin 1.5
-set ring_gap 6.0
+set ring_gap 4.0
 set ring_guard 1.5
 set well_inset 2.5
 
@@ -168,6 +168,7 @@ foreach row $rows {
     set tap_bottom [expr {$base - $margin}]
     set lower_tracks [expr {$tap_bottom - 1.2}]
     set top [expr {$lower_tracks - [llength $down] * $track_pitch - $row_gap}]
+    if {$name eq "pair"} {set strap_y [expr {$top + $row_gap / 2.0}]}
 
     set terminals {}
     set bridges {}
@@ -261,9 +262,9 @@ dict for {key xs} $tracks {
     }
 }
 
-# Rings below the rows, mirrored, with their stage ends towards the axis and clear of the
-# columns. Strap rails on metal2 join their top rails to the top_p and top_n columns and
-# their vss rails to each other.
+# Rings beside the rows, turned so that their top rails face the axis, and mirrored. A metal2
+# strap in the gap under the pair row joins each top rail to its column. On metal3 below the
+# rows, vss reaches each ring's guard ring and the kit guard ring drawn around it.
 load ring
 select top cell
 lassign [box values] ring_x1 ring_y1 ring_x2 ring_y2
@@ -273,7 +274,6 @@ proc local {pin} {
     list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]
 }
 set top_rail [lindex [local top] 1]
-set vss_rail [lindex [local vss] 1]
 set phases {}
 foreach pin {p n} {
     for {set stage 7} {$stage >= 0} {incr stage -1} {
@@ -283,41 +283,43 @@ foreach pin {p n} {
 load core
 
 set ring_x [expr {max(-[tcl::mathfunc::min {*}[dict values $columns]], [tcl::mathfunc::max {*}[dict values $columns]]) + $ring_gap}]
-set origin_y [expr {$top - $ring_gap - $ring_y2 / 200.0}]
-set vss_y [expr {$origin_y + $vss_rail}]
-set top_y [expr {$origin_y + $top_rail}]
-foreach side {p n} sign {-1 1} {
-    set origin_x [expr {$sign * ($ring_x - $ring_x1 / 200.0)}]
+set origin_y [expr {$top / 2.0 - ($ring_x1 + $ring_x2) / 400.0}]
+set vss_y [expr {$origin_y + $ring_x1 / 200.0 - $ring_guard}]
+set vss_x [expr {($ring_y1 + $ring_y2) / 400.0}]
+foreach side {p n} sign {-1 1} orient {270h 270} {
+    # a ring point (x, y) lands on (origin_x - sign y, origin_y + x)
+    set origin_x [expr {$sign * ($ring_x + $ring_y2 / 200.0)}]
     box [grid $origin_x]um [grid $origin_y]um [grid $origin_x]um [grid $origin_y]um
-    select cell [getcell ring [expr {$sign < 0 ? "h" : "0"}] child 0 0 parent [grid $origin_x]um [grid $origin_y]um]
+    select cell [getcell ring $orient child 0 0 parent [grid $origin_x]um [grid $origin_y]um]
     identify xring_$side
     lassign [box values] x1 y1 x2 y2
-    set inner [expr {$sign * $ring_x}]
 
-    # guard ring on vss between the ring and the rest of the core
     box [grid [expr {$x1 / 200.0 - $ring_guard}]]um [grid [expr {$y1 / 200.0 - $ring_guard}]]um \
         [grid [expr {$x2 / 200.0 + $ring_guard}]]um [grid [expr {$y2 / 200.0 + $ring_guard}]]um
     sky130::subconn_guard_draw
-    set guard_x [expr {$inner - $sign * $ring_guard}]
-    contact mcon $guard_x $vss_y
-    contact via1 $guard_x $vss_y
+    set x [expr {$origin_x - $sign * $vss_x}]
+    contact mcon $x $vss_y
+    rect metal1 [expr {$x - 0.15}] $vss_y [expr {$x + 0.15}] [expr {$origin_y + 0.3}]
+    contact via1 $x $vss_y
+    contact via2 $x $vss_y
+    set vss_end($side) $x
 
     set column [dict get $columns top_$side]
-    rect metal2 [expr {min($column, $inner + $sign * 2.0) - 0.2}] [expr {$top_y - 0.3}] \
-        [expr {max($column, $inner + $sign * 2.0) + 0.2}] [expr {$top_y + 0.3}]
-    contact via2 $column $top_y
-    dict lappend spans top_$side $top_y
+    set rail [expr {$origin_x - $sign * $top_rail}]
+    rect metal2 [expr {min($column, $rail) - 0.2}] [expr {$strap_y - 0.3}] \
+        [expr {max($column, $rail) + 0.2}] [expr {$strap_y + 0.3}]
+    contact via2 $column $strap_y
+    dict lappend spans top_$side $strap_y
 
     # phase outputs labelled over the ring's own pins
     foreach {pin stage x y} $phases {
-        set x [expr {$origin_x + $sign * $x}]
-        set y [expr {$origin_y + $y}]
-        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        set label_x [expr {$origin_x - $sign * $y}]
+        set label_y [expr {$origin_y + $x}]
+        rect metal3 [expr {$label_x - 0.2}] [expr {$label_y - 0.2}] [expr {$label_x + 0.2}] [expr {$label_y + 0.2}]
         label $side$pin$stage c metal3
     }
 }
-rect metal2 [expr {-$ring_x - 2.0}] [expr {$vss_y - 0.3}] [expr {$ring_x + 2.0}] [expr {$vss_y + 0.3}]
-contact via2 [dict get $columns vss] $vss_y
+rect metal3 [expr {$vss_end(p) - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_end(n) + 0.2}] [expr {$vss_y + 0.2}]
 dict lappend spans vss $vss_y
 
 dict for {net ys} $spans {
