@@ -40,4 +40,4 @@ if window:
     view.zoom_box(db.DBox(*window))
 else:
     view.zoom_fit()
-view.save_image(png, 1200, 480)
+view.save_image(png, 760, 880)

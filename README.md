@@ -69,19 +69,20 @@ they are not in the cells yet and stand in `signoff/pending`.
 
 ### Drawn core
 
-`layout/core.tcl` draws the core with the kit's device generators in Magic (`make layout`), and
-places the ring cell of `layout/ring.tcl` twice, mirrored. The twenty input units form one row in
-the pattern ABBA five times with a dummy at each end, the four degeneration strips are
-interleaved (p n n p) beside the replica chain, and the bias rows sit between the pair and the
-rings, each in its own well with a tap ring. Ring p is on the left and ring n on the right, each
-inside a vss guard ring. `doc/core_layout.png` shows it (`make layout-png`).
-`signoff/core.toml` holds the extracted core to the noise row:
+`layout/core.tcl` draws the core with the kit's device generators in Magic (`make layout`) and
+places the ring cell of `layout/ring.tcl` twice. The twenty input units form one row in the
+pattern ABBA five times with a dummy at each end, the four degeneration strips are interleaved
+(p n n p) beside the replica chain, and the bias rows sit below them, each in its own well with a
+tap ring. The rings stand on either side, turned so that their supply rails face the axis and
+mirrored about it, ring p on the left, each inside a vss guard ring. `doc/core_layout.png` shows
+it (`make layout-png`). `signoff/core.toml` holds the extracted core to the noise row:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS against `core.spice` without wire loads | 247 devices and 40 ports match |
-| area | 119,730 um2 (about 563 um by 212 um) |
+| area | 41,982 um2 (about 188 um by 223 um) |
+| wiring capacitance, C-only extraction | 3,362 fF |
 | input_noise on the extracted core, tt / slow / fast | 2.66 / 2.39 / 2.88 uVrms (at most 12) |
 | planted fault `core_crossed_finger` | caught by LVS |
 
