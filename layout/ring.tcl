@@ -248,9 +248,13 @@ box values [expr {$ntap_left + 0.3}]um [expr {$top_rail_top - 0.35}]um \
 sky130::via1_draw
 
 # Ring nodes: one metal2 track each along the whole row, so every node sees the same wire.
+# The tracks run in phase order (p[0] to p[7], then n[0] to n[7]), so neighbours are one stage
+# delay apart and their coupling costs far less than it would between opposite phases.
 set tracks {}
-for {set stage 0} {$stage < 8} {incr stage} {
-    lappend tracks p\[$stage\] n\[$stage\]
+foreach pin {p n} {
+    for {set stage 0} {$stage < 8} {incr stage} {
+        lappend tracks $pin\[$stage\]
+    }
 }
 set track_left [expr {$first_stage_x - 9.0}]
 set track_right [expr {$last_stage_x + 9.0}]
