@@ -22,6 +22,7 @@ set ring_gap 4.0
 set ring_guard 1.5
 set well_inset 2.5
 
+# Magic's internal unit is 5 nm, 200 to the um
 proc grid {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -319,6 +320,8 @@ foreach side {p n} sign {-1 1} orient {270h 270} {
         label $side$pin$stage c metal3
     }
 }
+# This strap crosses the columns on their own layer, so it must stay below the last row.
+if {$vss_y + 0.2 > $top} {error "the rings are shorter than the rows, so the vss strap would cut the columns"}
 rect metal3 [expr {$vss_end(p) - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_end(n) + 0.2}] [expr {$vss_y + 0.2}]
 dict lappend spans vss $vss_y
 
