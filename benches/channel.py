@@ -25,6 +25,9 @@ PERIODS = int(os.environ.get("CHANNEL_PERIODS", "100"))
 SEARCH_PERIODS = 8
 SEARCH_PROBES = 4            # clock-generator runs side by side in each round of the code search
 FIRST_PROBES = (4, 7, 10, 16)  # the codes chosen so far lie between 8 and 10
+# A search run takes about two CPU minutes, but with every core shared in CI it has taken over
+# ten, so its own limit is only a guard against a hung simulator.
+SEARCH_MINUTES = 45
 CODE_BITS = 5
 WORDS = "wp5 wp4 wp3 wp2 wp1 wp0 wn5 wn4 wn3 wn2 wn1 wn0"
 
@@ -197,7 +200,7 @@ def start_code(folder, conditions, code):
 
 def judge_code(where, code, started):
     """The logic's late flag and edge counts decide whether a code passes."""
-    finish_deck(where, f"search{code}", started, 10)
+    finish_deck(where, f"search{code}", started, SEARCH_MINUTES)
     log = read_log(where)
     # The first three frames still hold the logic's reset and the first partial period.
     frames = log[log[:, 4] == 1]

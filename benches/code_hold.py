@@ -45,6 +45,9 @@ def edges_per_period(folder, code, vdd):
 
 
 def main():
+    # The channel's segments are CI's longest path, so these runs yield the cores to them while
+    # both run, and finish once the segments have.
+    os.nice(5)
     conditions = channel.corner()
     folder = conditions["dir"]
     channel.compile_logic(folder)

@@ -453,3 +453,17 @@ Kit cells without capacitance
    every wire capacitance (``make kitcells``, ahead of the kit's netlists through ``[spice]
    include``). That is the more faithful circuit, and it slows those nodes to tens of ps. Power
    at tt rose from 223.6 to 230.0 uW (power bench, schematic).
+
+   With the extracted cells, a run at tt in four segments (``signoff sim`` outside CI) had no
+   flip-flop event, a code error of 1 LSB and no lost cycle, and so did all three corners in the
+   local CI run of revision b19d84f (tt, slow and fast: 1.000 LSB, no lost cycle, no spurious or
+   missed toggle). That run's figures and CPU are in the README.
+
+Clock-generator runs past their limit
+   In that CI run, code_hold's search ran twelve clock-generator runs at once beside the
+   channel's twelve segments, and they had also been given a lower priority by hand. Each run
+   had a 10-minute limit, about five times its CPU, and they passed it, so code_hold printed
+   nothing. A limit in wall time fails on a shared machine, so each run's own limit is now only a
+   guard against a hung simulator (45 minutes) and the bench's limit is 100 minutes. code_hold
+   runs at nice 5, so the channel's segments, which are CI's longest path, go first while both
+   run; with every core shared a two-minute run then takes about a quarter of an hour.

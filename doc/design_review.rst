@@ -177,13 +177,15 @@ the item stands in ``signoff/pending``.
        which an extension flip-flop's output flipped while its clock had not moved. Each false
        toggle is a 16-step error in the decoded count.
      - serious
-     - The channel run's tolerances and step limit are chosen on 6-period slices at tt and slow
-       against a tight reference run (running decoded count, ring frequencies). The bench counts
-       extension toggles that follow no rising edge at the flip-flop's clock pin within 2 ns, and
-       clock edges that no toggle follows, and fails when there is one. Open: only a 0.25 ns step
-       limit was clean, and it does not fit CI yet.
-     - ``channel`` bench figure spurious_toggles at every corner; slice comparison in the design
-       notes
+     - The channel run's tolerances and step limit were chosen on 6-period slices at tt and slow
+       against a tight reference run (running decoded count, ring frequencies); only a 0.25 ns
+       step limit was clean. The kit's standard-cell netlists carry no junction or wire
+       capacitance, and the trapezoidal rule rang on the flip-flops' inner nodes, so every bench
+       now takes the kit cells as extracted from their layouts. The bench counts extension
+       toggles that follow no rising edge at the flip-flop's clock pin within 2 ns, and clock
+       edges that no toggle follows, and fails when there is one.
+     - ``channel`` bench figures spurious_toggles and missed_toggles at every corner; slice
+       comparison and the runs in the design notes
    * - R3-2
      - The first decoder picked the advance nearest to the same slot's advance one master period
        earlier. That holds only while a slot's advance moves by less than 8 steps per period,
@@ -205,10 +207,10 @@ the item stands in ``signoff/pending``.
      - The channel bench took 4,485 / 3,446 / 4,363 CPU seconds (tt, slow, fast) and CI 92
        minutes on 8 cores.
      - serious
-     - Device bypass for the code search and one search run fewer, proven on slices as in R3-1.
-       The channel needs a 0.25 ns step limit to keep the kit flip-flops right, which does not
-       fit CI, so the channel rows are open and CI runs the channel with bypass after its gate
-       check and a 95-minute limit. The bench prints the CPU of the code search and of the run apart.
+     - Device bypass for the code search, proven on slices as in R3-1, and its runs four at a
+       time. The 100 periods run as four segments of 25 side by side, one ngspice thread each.
+       The bench prints the CPU of the code search and of the run apart. The aim of 30 CPU
+       minutes a corner is not met (see the README).
      - ``channel`` bench figures search_cpu_seconds, run_cpu_seconds and cpu_seconds; CI wall
        time in the README
    * - R3-5
