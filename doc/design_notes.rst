@@ -459,6 +459,12 @@ Kit cells without capacitance
    local CI run of revision b19d84f (tt, slow and fast: 1.000 LSB, no lost cycle, no spurious or
    missed toggle). That run's figures and CPU are in the README.
 
+Missed toggle at the end of the record
+   The run at tt with the extracted cells reported two clock edges with no toggle, both within
+   0.1 ns of the end of the segment, where the toggle falls after the last time point. The check
+   now leaves out clock edges less than its 2 ns window before the end of the record, and a test
+   holds an unanswered edge 3 ns before the end to count.
+
 Clock-generator runs past their limit
    In that CI run, code_hold's search ran twelve clock-generator runs at once beside the
    channel's twelve segments, and they had also been given a lower priority by hand. Each run
