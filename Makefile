@@ -35,20 +35,20 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 # Magic extracts them from the kit's layouts instead.
 KIT_CELLS := dfrbp_1 xor2_1 buf_1 buf_2 clkbuf_2 inv_2
 KIT_MAG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 kitcells: build/kit/std_cells.spice
 
 build/kit/std_cells.spice: spice/kit_cells.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && for cell in $(KIT_CELLS); do \
 	  cp $(KIT_MAG)/sky130_fd_sc_hd__$$cell.mag . && \
-	  KIT_CELL=$$cell magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  KIT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(CURDIR)/spice/kit_cells.tcl > $$cell.log 2>&1 && \
 	  grep -q '^.subckt sky130_fd_sc_hd__'$$cell sky130_fd_sc_hd__$$cell.spice || exit 1; \
 	done
 	cat $(addprefix $(@D)/sky130_fd_sc_hd__,$(addsuffix .spice,$(KIT_CELLS))) > $@
 
 # the drawn core: GDS from the Magic script, and the schematic that LVS compares it with
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/core.gds build/lvs/core.spice
 
 build/layout/core.gds: layout/core.tcl $(wildcard layout/*.tcl)

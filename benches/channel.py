@@ -146,10 +146,6 @@ def finish_deck(folder, name, started, minutes):
     return text
 
 
-def run_deck(folder, name, body, header, netlist, minutes):
-    return finish_deck(folder, name, start_deck(folder, name, body, header, netlist), minutes)
-
-
 def read_log(folder):
     """The logic's per-edge log: time, advance_p, advance_n, valid, frame, late, edges, dout, word_p, word_n."""
     path = folder / "cosim.log"
@@ -171,9 +167,9 @@ def read_log(folder):
     return np.array(rows)
 
 
-def search_folder(folder, code):
-    """The run folder of one code's clock-generator run, which holds its own copy of the logic."""
-    where = folder / f"search{code}"
+def run_folder(folder, name):
+    """The folder of one ngspice run beside others, which holds its own copy of the logic."""
+    where = folder / name
     where.mkdir(exist_ok=True)
     shutil.copy(folder / "logic.vvp", where / "logic.vvp")
     return where
@@ -194,7 +190,7 @@ def start_code(folder, conditions, code):
         f".tran 1n {stop:.4e}",
         ".control", "set filetype=binary", "run", f"write search{code}.raw v(clk_ss) v(mclk) v(d8)", "quit", ".endc",
     ]
-    where = search_folder(folder, code)
+    where = run_folder(folder, f"search{code}")
     return where, start_deck(where, f"search{code}", body, conditions["header"], conditions["netlist"])
 
 
@@ -387,9 +383,7 @@ def channel(folder, conditions, code, settings, release):
     offsets before the stimulus, and each segment's folder and stimulus start."""
     runs = []
     for name, points, windows in segments():
-        where = folder / name
-        where.mkdir(exist_ok=True)
-        shutil.copy(folder / "logic.vvp", where / "logic.vvp")
+        where = run_folder(folder, name)
         body, start = channel_body(conditions, code, settings, release, points)
         runs.append((name, where, start, windows, segment_periods(points),
                      start_deck(where, "channel", body, conditions["header"], conditions["netlist"])))

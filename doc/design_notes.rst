@@ -46,7 +46,8 @@ Gates lag vcm at fs, 1.5 V, 85 C
    At the highest vcm (0.83 V) the nfet reset switches have only 0.67 V of drive, about 160 kOhm
    each, and the curve bench read -2.47 mV on both gates after the release. Each reset switch now
    has a minimum pfet_01v8 beside it (gate on rst_n, well on vcm), and the offset is -0.38 mV
-   there. The crossing is kept as a row in ``signoff/crossed.toml``.
+   there (curve bench on the schematic, crossed-corner rerun and the local CI run of b19d84f).
+   The crossing is kept as a row in ``signoff/crossed.toml``.
 
 Ring, level shifter and encoder
 -------------------------------
@@ -66,9 +67,9 @@ Level shifters stopped at fs, 1.5 V, -20 C
    full scale (0.560 V) sat under the level shifter's trip point (0.578 V), and all eight of its
    level shifters stopped. No bench looked at their outputs. The limiter pfet now takes its gate
    from the cell's own input (L = 1 um), so its pull-up fades as the input rises, and the LVT
-   input is 24 um wide. The trip point there is 0.477 V, at least 83 mV under the ring's high
-   level at every corner and crossing, and the ring's rest frequency fell by 4.5% from the larger
-   load. The curve bench now counts ring crossings that no level-shifter output follows, and
+   input is 24 um wide. In the runs recorded in doc/crossed_corners.rst (schematic) the trip
+   point there is 0.477 V, at least 83 mV under the ring's high level at every corner and
+   crossing, and the ring's rest frequency fell by 4.5% from the larger load. The curve bench now counts ring crossings that no level-shifter output follows, and
    ``signoff/crossed.toml`` keeps this crossing as a row.
 
 Slow level-shifter fall
@@ -183,8 +184,9 @@ HD3 misread on a slow ring
    The curve bench timed each DC step from the first to the last ring step in its window, which
    is seldom a whole number of cycles. The steps within a cycle are unevenly spaced, so a part
    cycle is worth about 0.2% on one point, and at sf, 1.5 V, -20 C (3.9 MHz, under four cycles a
-   step) the bench printed -92.0 dBc where whole cycles give -73.1 dBc. Ring frequencies are now
-   timed over whole cycles in every bench.
+   step) the bench printed -92.0 dBc where whole cycles give -73.1 dBc (the same curve run on the
+   schematic, read both ways). Ring frequencies are now timed over whole cycles in every bench;
+   with both crossed-corner fixes the bench reads -84.1 dBc there (crossed-corner rerun).
 
 Planted fault not rebuilt
    The ring's netlist holds its stage sub-schematic, but the Makefile rule depended on the ring's
@@ -452,7 +454,9 @@ Kit cells without capacitance
    clkbuf_2 and inv_2) as Magic extracts them from the kit's layouts, with junction areas and
    every wire capacitance (``make kitcells``, ahead of the kit's netlists through ``[spice]
    include``). That is the more faithful circuit, and it slows those nodes to tens of ps. Power
-   at tt rose from 223.6 to 230.0 uW (power bench, schematic).
+   at tt rose from 223.6 uW (power bench on the copy with the crossed-corner fixes and the kit's
+   netlists) to 230.0 uW (the same bench on the schematic with the extracted cells, ``signoff
+   sim`` at tt).
 
    With the extracted cells, a run at tt in four segments (``signoff sim`` outside CI) had no
    flip-flop event, a code error of 1 LSB and no lost cycle, and so did all three corners in the
