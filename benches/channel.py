@@ -110,15 +110,30 @@ def compile_logic(folder):
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "logic.vvp"), *sources_], check=True)
 
 
+def drawn_core(netlist):
+    """True when the cells' netlist holds the core as extracted from its layout: a flat subcircuit
+    whose inner nets are named x1_n for the schematic's x1.n."""
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(r"(?ms)^\.subckt\s+core\b.*?^\.ends", text)
+    return bool(body) and not re.search(r"(?m)^x\S*\s.*\bgm_half\s*$", body[0])
+
+
+def vcm_node(netlist):
+    """The common-mode node of the gate bias, as the deck must name it."""
+    return "xchannel.xcore.xbias_vcm" if drawn_core(netlist) else "xchannel.xcore.xbias.vcm"
+
+
 def start_deck(folder, name, body, header, netlist):
     """Write a deck that includes the cells and the hand-written levels, and start ngspice on it."""
     deck = folder / f"{name}.sp"
     # The hand-written levels place kit cells of their own (the dummy loads), which the cells'
     # netlist does not carry; ngspice keeps the first definition of the others.
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    # the drawn core comes extracted in the cells' netlist; its schematic level only without it
+    levels = ["readout", "clock", "channel"] if drawn_core(netlist) else ["core", "readout", "clock", "channel"]
     text = [f"* {name}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
             f".include {kit_cells}",
-            *[f".include {ROOT}/spice/{level}.spice" for level in ("core", "readout", "clock", "channel")],
+            *[f".include {ROOT}/spice/{level}.spice" for level in levels],
             *body, ".end", ""]
     deck.write_text("\n".join(text))
     (folder / "cosim.log").unlink(missing_ok=True)
@@ -359,7 +374,8 @@ def channel_body(conditions, code, settings, release, points):
     rings = [f"v(xchannel.{ring}{side}{k})" for ring in "pn" for side in "pn" for k in range(8)]
     rings += [f"v(xchannel.xreadout.t{ring}{k})" for ring in "pn" for k in range(8)]
     rings += [f"v({node})" for pair in EXTENSIONS for node in pair]
-    saved = f"v(clk_ss) v(inp) v(inn) v(xchannel.xcore.xbias.vcm) {' '.join(rings)}"
+    vcm = vcm_node(conditions["netlist"])
+    saved = f"v(clk_ss) v(inp) v(inn) v({vcm}) {' '.join(rings)}"
     body = sources(vdd, code, release) + logic(vdd) + drive + [
         "vss vss 0 0",
         "xchannel vdd inp inn ibias mclk rst_n code4 code3 code2 code1 code0 clk_ss d8",
@@ -372,7 +388,7 @@ def channel_body(conditions, code, settings, release, points):
         f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",
         # .save keeps par() nodes out, so the gate offsets are taken from plain node voltages
         *[f".meas tran {name} find v({node}) at={start - 10e-9:.6e}"
-          for name, node in (("gate_p", "inp"), ("gate_n", "inn"), ("vcm", "xchannel.xcore.xbias.vcm"))],
+          for name, node in (("gate_p", "inp"), ("gate_n", "inn"), ("vcm", vcm))],
         ".control", "set filetype=binary", "run", f"write channel.raw {saved}", "rusage all", "quit", ".endc",
     ]
     return body, start
