@@ -2,7 +2,8 @@ Design notes
 ============
 
 Failures met while the channel was designed, each with its cause and the fix. Figures come from
-schematic simulations in ngspice at the corner named.
+schematic simulations in ngspice at the corner named, except under "Drawn core in the benches",
+where they come from the core's C-only extraction.
 
 Transconductor and bias
 -----------------------
@@ -477,3 +478,39 @@ Clock-generator runs past their limit
    guard against a hung simulator (45 minutes) and the bench's limit is 100 minutes. code_hold
    runs at nice 5, so the channel's segments, which are CI's longest path, go first while both
    run; with every core shared a two-minute run then takes about a quarter of an hour.
+
+Drawn core in the benches
+-------------------------
+
+Rings slower in the drawn core
+   Every bench of ``signoff/pintail.toml`` and ``signoff/crossed.toml`` now simulates the core as
+   Magic extracts it from ``layout/core.tcl`` (C only). Each ring node carries about 14.5 fF to
+   its own ring's top plane and up to 17.5 fF to the next stage's node, against the 8 fF to
+   ground that the schematic estimated. On the curve bench at tt (``signoff sim``, extracted
+   against schematic) the rest frequency fell from 5.85 to 5.34 MHz, Kvco from 13.29 to
+   12.24 MHz/V, and HD3 moved from -73.17 to -72.86 dBc. The rings rest at 4.22 MHz at slow and
+   5.57 MHz at fast, inside the 3 to 9 MHz that the startup bench counts as the wanted mode.
+
+Power bench without an operating point
+   With the core extracted, the power deck's probe of vcm through the channel's hierarchy
+   (``xchannel.xcore.xbias.vcm``) named no node, because the extraction flattens the core and
+   signoff renames only probes of a listed cell placed in the deck itself. The expression then
+   left a floating node and the operating point failed at slow and fast. The power deck now
+   places the channel's blocks at its own top level, as the other decks place the core.
+
+Planted ring fault on the layout
+   The miswired feed-forward inverter was a patch to the ring stage's schematic, which no longer
+   reaches the benches. It is now a patch to ``layout/ring.tcl``: in every stage the nfet fingers
+   of the inverter that drives p lose their link to the forward_n track and take forward_p
+   instead. The first tries stopped at the operating point, because an extraction that LVS can
+   not match names only the nets labelled in the top cell, so the startup deck's probe of vcm
+   found nothing. The core now labels vcm in its top cell as ``xbias_vcm``, the name that the
+   matched extraction gives it. With the patch the rings ran at 2.27 MHz at tt, below the wanted
+   band, and the startup bench counted no ring running (``signoff sim`` on a patched copy).
+
+Step limit with the extracted cells
+   With the kit's cells and the core extracted, a 0.5 ns step limit was tried again on 6-period
+   slices. At tt the slice decoded within 1 LSB with no flip-flop event in 1,226 CPU seconds, but
+   at fast the extension flip-flops toggled three times with no clock edge. The channel keeps its
+   0.25 ns limit.
+

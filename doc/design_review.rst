@@ -127,12 +127,13 @@ the item stands in ``signoff/pending``.
      - minor
      - The noise script finds the transconductor's pfet and resistor terms and fails when it finds
        none.
-     - ``noise`` bench, script test (open for the extracted core)
+     - ``noise`` bench on the extracted core in ``signoff/core.toml`` and
+       ``signoff/pintail.toml``; ``tests/test_noise_select.py``
    * - minor
      - A placement-only centroid break is invisible to LVS and C-only extraction.
      - minor
      - The planted layout fault crosses a finger connection instead.
-     - layout fault (open)
+     - fault ``core_crossed_finger`` in ``signoff/core.toml``, caught by LVS
    * - minor
      - Ring phase noise cannot come from .noise of a ring that does not oscillate.
      - minor

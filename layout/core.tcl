@@ -26,7 +26,8 @@ set well_inset 2.5
 proc grid {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -79,18 +80,22 @@ set bias_vdd {
     {pfet_01v8 0.42 0.5 pull sense vdd}
     {pfet_01v8 0.42 0.15 reset rst_n vdd}
 }
+
+# The gates' own devices are mirror images, source and drain exchanged on the n side, so that
+# inp and inn see the same wiring. Both gates are high-impedance nodes, and any coupling that
+# one has and the other lacks turns the edges at reset release into an input offset.
 set bias_vcm {
     {pfet_01v8 0.42 1 mid_p mid_p vcm}
     {pfet_01v8 0.42 1 mid_p mid_p inp}
     {pfet_01v8 0.42 0.15 inp rst_n vcm}
-    {pfet_01v8 0.42 0.15 inn rst_n vcm}
-    {pfet_01v8 0.42 1 mid_n mid_n inn}
-    {pfet_01v8 0.42 1 mid_n mid_n vcm}
+    {pfet_01v8 0.42 0.15 vcm rst_n inn}
+    {pfet_01v8 0.42 1 inn mid_n mid_n}
+    {pfet_01v8 0.42 1 vcm mid_n mid_n}
 }
 set bias_isolated {
     {nfet_01v8_lvt 0.42 0.15 inp reset vcm}
     {nfet_01v8_lvt 0.63 0.15 vcm rst_n vcm}
-    {nfet_01v8_lvt 0.42 0.15 inn reset vcm}
+    {nfet_01v8_lvt 0.42 0.15 vcm reset inn}
 }
 set bias_vss {
     {nfet_01v8 2 4 ibias ibias vss}
@@ -105,14 +110,30 @@ set bias_vss {
     {nfet_01v8 0.42 0.15 reset rst_n vss}
 }
 
-# row name, devices, pitch (0 packs by size), well kind and its nets
+# Row name, devices, pitch (0 packs by size), well kind and its nets, then the upper and lower
+# tracks from the top down where the order matters. A track {p n} carries the p net on the
+# left half and the n net on the right at one height, and {} leaves a track free.
+# The pair row's gates must both cross the whole row, so inp and inn each lie one track from
+# a vdd track and two from each other, and both gates' stubs cross the lower vdd track.
+# bias_vcm sits above bias_vdd and bias_isolated comes last, so that the columns of reset,
+# pull and sense pass no gate track.
 set rows [list \
-    [list pair $pair $unit_pitch nwell vdd] \
-    [list resistors $resistors $strip_pitch substrate vss] \
-    [list bias_vdd $bias_vdd 0 nwell vdd] \
-    [list bias_vcm $bias_vcm 0 nwell vcm] \
-    [list bias_isolated $bias_isolated 0 isolated {vdd vcm}] \
-    [list bias_vss $bias_vss 0 substrate vss]]
+    [list pair $pair $unit_pitch nwell vdd {vdd inp {} inn vdd} {}] \
+    [list resistors $resistors $strip_pitch substrate vss {} {}] \
+    [list bias_vcm $bias_vcm 0 nwell vcm {rst_n {mid_p mid_n}} {{inp inn} vcm {mid_p mid_n}}] \
+    [list bias_vdd $bias_vdd 0 nwell vdd {} {}] \
+    [list bias_vss $bias_vss 0 substrate vss {} {}] \
+    [list bias_isolated $bias_isolated 0 isolated {vdd vcm} {reset rst_n} {vcm {inp inn} vdd}]]
+
+# Track of a net in a stack, the one nearest the devices where the net has more than one
+proc track_index {stack net direction} {
+    set found {}
+    for {set index 0} {$index < [llength $stack]} {incr index} {
+        if {$net in [lindex $stack $index]} {lappend found $index}
+    }
+    if {$found eq ""} {error "no track for $net in {$stack}"}
+    lindex $found [expr {$direction eq "up" ? "end" : 0}]
+}
 
 # Outline and terminals of a device about its centre. The offsets are those of the
 # generators' output for nf 1, topc 1, botc 0: contacts 0.145 um beside the gate, the
@@ -136,8 +157,9 @@ proc terminals {device x y} {
 
 # Track nets of every row, then the columns that join rows
 set top 0.0
+set gate_partner {inp inn inn inp}
 foreach row $rows {
-    lassign $row name devices pitch well wellnets
+    lassign $row name devices pitch well wellnets up down
     set positions {}
     set x 0.0
     set height 0.0
@@ -150,18 +172,19 @@ foreach row $rows {
     set width [expr {[lindex $positions end] + $half}]
     set shift [expr {-$width / 2.0}]
 
-    set up {}
-    set down {}
+    # stacks in order of first use where the row gives none
+    set given_up [llength $up]
+    set given_down [llength $down]
     foreach device $devices {
         foreach terminal [terminals $device 0 0] {
             lassign $terminal net
             if {[lindex $terminal 3] eq "up"} {
-                if {$net ni $up} {lappend up $net}
-            } elseif {$net ni $down} {lappend down $net}
+                if {!$given_up && $net ni $up} {lappend up $net}
+            } elseif {!$given_down && $net ni $down} {lappend down $net}
         }
     }
     set margin [expr {$well eq "isolated" ? $tap_margin + $well_inset : $tap_margin}]
-    foreach net $wellnets {if {$net ni $down} {lappend down $net}}
+    foreach net $wellnets {if {!$given_down && $net ni $down} {lappend down $net}}
 
     set upper_tracks [expr {$top - 0.6}]
     set tap_top [expr {$upper_tracks - [llength $up] * $track_pitch - 0.6}]
@@ -194,7 +217,7 @@ foreach row $rows {
         }
     }
 
-    # kit tap rings, tied on their lower side
+    # kit tap rings, tied at both lower corners
     set left [expr {$shift - $margin}]
     set right [expr {-$shift + $margin}]
     box [grid $left]um [grid $tap_bottom]um [grid $right]um [grid $tap_top]um
@@ -210,57 +233,86 @@ foreach row $rows {
     }
     foreach net $wellnets inset [list 0.0 $well_inset] {
         if {$net eq ""} break
-        set x [expr {$left + $inset + 0.6}]
         # the deep nwell's tap ring sits 0.03 um outside its box
         set y [expr {$tap_bottom + $inset - ($well eq "isolated" && $inset == 0 ? 0.03 : 0.0)}]
-        contact mcon $x $y
-        lappend terminals [list $net $x $y down]
+        foreach x [list [expr {$left + $inset + 0.6}] [expr {$right - $inset - 0.6}]] {
+            contact mcon $x $y
+            lappend terminals [list $net $x $y down]
+        }
     }
 
-    # tracks on metal2, stubs on metal1
+    # Tracks on metal2, stubs on metal1. A gate's stubs run on to the farther of the two gate
+    # tracks, so that inp and inn carry the same length of metal1 over the substrate.
     foreach terminal $terminals {
         lassign $terminal net x y direction
         if {$direction eq "up"} {
-            set track [expr {$upper_tracks - [lsearch $up $net] * $track_pitch}]
-            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$track + 0.13}]
+            lassign [list $up $upper_tracks max 0.13] stack base farther overlap
         } else {
-            set track [expr {$lower_tracks - [lsearch $down $net] * $track_pitch}]
-            rect metal1 [expr {$x - 0.115}] [expr {$track - 0.13}] [expr {$x + 0.115}] $y
+            lassign [list $down $lower_tracks min -0.13] stack base farther overlap
         }
+        set track [expr {$base - [track_index $stack $net $direction] * $track_pitch}]
+        set end $track
+        if {[dict exists $gate_partner $net] && [dict get $gate_partner $net] in [concat {*}$stack]} {
+            set other [expr {$base - [track_index $stack [dict get $gate_partner $net] $direction] * $track_pitch}]
+            set end [tcl::mathfunc::$farther $track $other]
+        }
+        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$end + $overlap}]
         contact via1 $x $track
         dict lappend tracks "$net $track" $x
     }
+    # tracks that no device in the row uses still run between their columns, as shields
+    foreach stack [list $up $down] base [list $upper_tracks $lower_tracks] {
+        for {set index 0} {$index < [llength $stack]} {incr index} {
+            foreach net [lindex $stack $index] {
+                dict lappend tracks "$net [expr {$base - $index * $track_pitch}]"
+            }
+        }
+    }
     foreach bridge $bridges {
         lassign $bridge net from to
-        set track [expr {$lower_tracks - [lsearch $down $net] * $track_pitch}]
+        set track [expr {$lower_tracks - [track_index $down $net down] * $track_pitch}]
         rect metal1 $from [expr {$track - 0.13}] $to [expr {$track + 0.13}]
     }
     set edge($name) [list $left $right]
 }
 set center_half [expr {max(-[lindex $edge(pair) 0], [lindex $edge(pair) 1])}]
 
-# Columns on metal3, p nets left and n nets right, mirrored
+# Columns on metal3 from the axis outwards, p nets left and n nets right. Every other net has
+# a column on both sides and its tracks run between them, so that the two sides stay mirror
+# images. The gates' columns are outermost, where only the straps to the rings cross them.
 set columns {}
-foreach {left right} {
-    top_p top_n  source_p source_n  inp inn  vdd vss  vcm rst_n
-    mid_p mid_n  ibias pull  sense reset  replica_source {}
+set index 0
+foreach column {
+    {top_p top_n} {source_p source_n} {mid_p mid_n} replica_source ibias sense pull reset
+    vcm vdd vss {inp inn}
 } {
-    set index [expr {[llength $columns] / 4}]
     set x [expr {$center_half + 2.0 + $index * $column_pitch}]
-    lappend columns $left [expr {-$x}]
-    if {$right ne ""} {lappend columns $right $x}
+    lassign [concat $column $column] left right
+    dict lappend columns $left [expr {-$x}]
+    dict lappend columns $right $x
+    incr index
 }
 
+# rst_n runs down the axis between the two gate switches, where it crosses no gate track
+dict set columns rst_n 0.0
+
+set extents {}
 dict for {key xs} $tracks {
     lassign $key net y
-    if {[dict exists $columns $net]} {lappend xs [dict get $columns $net]}
-    set low [tcl::mathfunc::min {*}$xs]
-    set high [tcl::mathfunc::max {*}$xs]
-    rect metal2 [expr {$low - 0.18}] [expr {$y - 0.15}] [expr {$high + 0.18}] [expr {$y + 0.15}]
-    if {[dict exists $columns $net]} {
-        contact via2 [dict get $columns $net] $y
-        dict lappend spans $net $y
+    set ends {}
+    if {[dict exists $columns $net]} {set ends [dict get $columns $net]}
+    set low [expr {[tcl::mathfunc::min {*}$xs {*}$ends] - 0.18}]
+    set high [expr {[tcl::mathfunc::max {*}$xs {*}$ends] + 0.18}]
+    # two nets on one track must keep metal2 spacing
+    if {[dict exists $extents $y]} {
+        foreach {other from to} [dict get $extents $y] {
+            if {$low < $to + 0.14 && $high > $from - 0.14} {error "tracks of $other and $net meet at y $y"}
+        }
     }
+    dict lappend extents $y $net $low $high
+    rect metal2 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
+    foreach x $ends {contact via2 $x $y}
+    if {$ends ne ""} {dict lappend spans $net $y}
 }
 
 # Rings beside the rows, turned so that their top rails face the axis, and mirrored. A metal2
@@ -283,7 +335,7 @@ foreach pin {p n} {
 }
 load core
 
-set ring_x [expr {max(-[tcl::mathfunc::min {*}[dict values $columns]], [tcl::mathfunc::max {*}[dict values $columns]]) + $ring_gap}]
+set ring_x [expr {[tcl::mathfunc::max {*}[concat {*}[dict values $columns]]] + $ring_gap}]
 set origin_y [expr {$top / 2.0 - ($ring_x1 + $ring_x2) / 400.0}]
 set vss_y [expr {$origin_y + $ring_x1 / 200.0 - $ring_guard}]
 set vss_x [expr {($ring_y1 + $ring_y2) / 400.0}]
@@ -325,21 +377,33 @@ if {$vss_y + 0.2 > $top} {error "the rings are shorter than the rows, so the vss
 rect metal3 [expr {$vss_end(p) - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_end(n) + 0.2}] [expr {$vss_y + 0.2}]
 dict lappend spans vss $vss_y
 
+# both gate columns run the length of the two together
+set gate_ys [concat [dict get $spans inp] [dict get $spans inn]]
+dict set spans inp $gate_ys
+dict set spans inn $gate_ys
 dict for {net ys} $spans {
-    set x [dict get $columns $net]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    rect metal3 [expr {$x - 0.15}] [expr {$low - 0.5}] [expr {$x + 0.15}] [expr {$high + 0.5}]
+    foreach x [dict get $columns $net] {
+        rect metal3 [expr {$x - 0.15}] [expr {$low - 0.5}] [expr {$x + 0.15}] [expr {$high + 0.5}]
+    }
     dict set column_top $net $high
 }
 
 # Port labels on the column tops
 foreach net {vdd inp inn ibias rst_n top_p top_n vss} {
-    set x [dict get $columns $net]
+    set x [lindex [dict get $columns $net] 0]
     set y [dict get $column_top $net]
     box [grid [expr {$x - 0.15}]]um [grid [expr {$y}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.2}]]um
     label $net c metal3
 }
+
+# vcm under the name that the matched extraction gives it, so that benches still find it when a
+# layout fault keeps LVS from matching
+set x [lindex [dict get $columns vcm] 0]
+set y [dict get $column_top vcm]
+box [grid [expr {$x - 0.15}]]um [grid [expr {$y}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.2}]]um
+label xbias_vcm c metal3
 
 select top cell
 puts "core bbox [box values]"
