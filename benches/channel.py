@@ -24,7 +24,10 @@ RELEASE_AFTER_EDGE = 30e-9   # rst_n rises this long after the edge that opens t
 PERIODS = int(os.environ.get("CHANNEL_PERIODS", "100"))
 SEARCH_PERIODS = 8
 SEARCH_PROBES = 4            # clock-generator runs side by side in each round of the code search
-FIRST_PROBES = (4, 7, 10, 16)  # the codes chosen so far lie between 8 and 10
+# The slowest passing codes found so far lie between 6 and 8 at every corner and crossing, so the
+# first round brackets them and the search ends after at most one more round of two runs; code 10
+# is run too, so that a faster code failing above a passing one is still seen.
+FIRST_PROBES = (5, 6, 8, 10)
 # A search run takes about two CPU minutes, but with every core shared in CI it has taken over
 # ten, so its own limit is only a guard against a hung simulator.
 SEARCH_MINUTES = 45

@@ -491,6 +491,17 @@ Rings slower in the drawn core
    12.24 MHz/V, and HD3 moved from -73.17 to -72.86 dBc. The rings rest at 4.22 MHz at slow and
    5.57 MHz at fast, inside the 3 to 9 MHz that the startup bench counts as the wanted mode.
 
+Gates apart after release in the drawn core
+   The first drawing of the bias rows ran rst_n and the n-side pseudo-resistor midpoint closer to
+   inn than their partners ran to inp (0.45 against 0.02 fF to rst_n, 3.20 against 0.44 fF to
+   the own midpoint), so the edges at reset release left the gates apart: 0.12 mV on inp and
+   1.07 mV on inn above vcm on the curve bench at tt, and 1.28 mV on inn on a channel slice,
+   against the benches' 2 mV gate check. The bias devices on the gates are now drawn as mirror
+   images, each p and n pair of nets shares one track height, the gate columns are the
+   outermost, and rst_n runs down the axis between the gate switches. Every coupling of the two
+   gates now matches within 0.4 fF, rst_n reaches each gate with 0.065 fF, and both gates settle
+   0.203 mV above vcm on the curve bench at tt.
+
 Power bench without an operating point
    With the core extracted, the power deck's probe of vcm through the channel's hierarchy
    (``xchannel.xcore.xbias.vcm``) named no node, because the extraction flattens the core and
@@ -507,6 +518,30 @@ Planted ring fault on the layout
    found nothing. The core now labels vcm in its top cell as ``xbias_vcm``, the name that the
    matched extraction gives it. With the patch the rings ran at 2.27 MHz at tt, below the wanted
    band, and the startup bench counted no ring running (``signoff sim`` on a patched copy).
+
+CI past its two hours with the drawn core
+   The first local ``.ci/run`` with the extracted core in every bench (revision 0108e0a) was
+   stopped after 84 minutes. About 20 processes shared the eight cores, a channel segment cost
+   264 CPU seconds per microsecond of simulated time against 188 on a quieter machine, its
+   segments were at 7.6 of their 12.1 us, and power, startup, code_hold and the planted fault
+   had not started, so the run would have passed its 120 minutes. The mismatch samples took
+   660 to 960 s of wall time each there. Two cuts followed, neither of which changes what a
+   bench checks:
+
+   * The code search's first round runs codes 5, 6, 8 and 10 instead of 4, 7, 10 and 16. The
+     slowest passing code has been 6, 7 or 8 at every corner and crossing, so the search ends
+     after four or six clock-generator runs instead of eight, in the channel bench and in
+     code_hold alike. The fake-run tests of the search hold for all 32 outcomes, with at most 14
+     runs.
+   * The mismatch bench runs at reltol 5e-3 instead of the default 1e-3. On samples 1 to 3 at
+     slow (the same seeds) Kvco read 10.9796, 10.9810 and 10.9777 MHz/V against 10.9796,
+     10.9808 and 10.9777 MHz/V at 1e-3 (the stopped CI run), every sample started and was
+     monotonic, and the gate offsets before the stimulus moved by at most 0.07 mV. The three
+     samples took 830 CPU seconds together.
+
+   Shorter mismatch windows (0.5 us steps, 0.3 us measured) were tried first and failed: at the
+   slow corner the frequency script found too few steps in a window and read the rings as
+   stopped.
 
 Step limit with the extracted cells
    With the kit's cells and the core extracted, a 0.5 ns step limit was tried again on 6-period

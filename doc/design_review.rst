@@ -184,7 +184,8 @@ the item stands in ``signoff/pending``.
        capacitance, and the trapezoidal rule rang on the flip-flops' inner nodes, so every bench
        now takes the kit cells as extracted from their layouts. The bench counts extension
        toggles that follow no rising edge at the flip-flop's clock pin within 2 ns, and clock
-       edges that no toggle follows, and fails when there is one.
+       edges that no toggle follows, and fails when there is one. With the kit cells and the
+       core extracted, a 0.5 ns limit still gave three false toggles on a slice at fast.
      - ``channel`` bench figures spurious_toggles and missed_toggles at every corner; slice
        comparison and the runs in the design notes
    * - R3-2
