@@ -543,6 +543,17 @@ CI past its two hours with the drawn core
    slow corner the frequency script found too few steps in a window and read the rings as
    stopped.
 
+   Those cuts are not enough. The same 2.5 us slice of a channel segment at tt, run side by side
+   on the schematic core and on the extracted core, took the same 10.5 thousand time points and
+   41 thousand iterations, but 301 against 400 CPU seconds. The extraction lists every finger of
+   the ring devices as a device of its own (509 devices in the core against 67 instances in the
+   schematic), so each iteration evaluates several times more ring transistors. The channel bench
+   therefore still simulates the core's schematic, and that stands in ``signoff/pending``. Every
+   deck bench (curve, noise, mismatch, startup, power, and the crossed corners) simulates the
+   extracted core. Merging parallel fingers back into one device with m = N would make the
+   extraction as cheap as the schematic without changing what it simulates; that is the next
+   step.
+
 Step limit with the extracted cells
    With the kit's cells and the core extracted, a 0.5 ns step limit was tried again on 6-period
    slices. At tt the slice decoded within 1 LSB with no flip-flop event in 1,226 CPU seconds, but
