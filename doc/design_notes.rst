@@ -483,13 +483,12 @@ Drawn core in the benches
 -------------------------
 
 Rings slower in the drawn core
-   Every bench of ``signoff/pintail.toml`` and ``signoff/crossed.toml`` now simulates the core as
-   Magic extracts it from ``layout/core.tcl`` (C only). Each ring node carries about 14.5 fF to
-   its own ring's top plane and up to 17.5 fF to the next stage's node, against the 8 fF to
-   ground that the schematic estimated. On the curve bench at tt (``signoff sim``, extracted
-   against schematic) the rest frequency fell from 5.85 to 5.34 MHz, Kvco from 13.29 to
-   12.24 MHz/V, and HD3 moved from -73.17 to -72.86 dBc. The rings rest at 4.22 MHz at slow and
-   5.57 MHz at fast, inside the 3 to 9 MHz that the startup bench counts as the wanted mode.
+   With the core as Magic extracts it from ``layout/core.tcl`` (C only), each ring node carries
+   about 14.5 fF to its own ring's top plane and up to 17.5 fF to the next stage's node, against
+   the 8 fF to ground that the schematic estimates. On the curve bench at tt (``signoff sim``,
+   extracted against schematic) the rest frequency fell from 5.85 to 5.34 MHz, Kvco from 13.29
+   to 12.24 MHz/V, and HD3 moved from -73.17 to -72.86 dBc. The rings rest at 4.22 MHz at slow
+   and 5.58 MHz at fast, inside the 3 to 9 MHz that the startup bench counts as the wanted mode.
 
 Gates apart after release in the drawn core
    The first drawing of the bias rows ran rst_n and the n-side pseudo-resistor midpoint closer to
@@ -510,23 +509,42 @@ Power bench without an operating point
    places the channel's blocks at its own top level, as the other decks place the core.
 
 Planted ring fault on the layout
-   The miswired feed-forward inverter was a patch to the ring stage's schematic, which no longer
-   reaches the benches. It is now a patch to ``layout/ring.tcl``: in every stage the nfet fingers
-   of the inverter that drives p lose their link to the forward_n track and take forward_p
-   instead. The first tries stopped at the operating point, because an extraction that LVS can
-   not match names only the nets labelled in the top cell, so the startup deck's probe of vcm
-   found nothing. The core now labels vcm in its top cell as ``xbias_vcm``, the name that the
-   matched extraction gives it. With the patch the rings ran at 2.27 MHz at tt, below the wanted
-   band, and the startup bench counted no ring running (``signoff sim`` on a patched copy).
+   With the core extracted, a patch to the ring stage's schematic no longer reaches the benches.
+   A patch to ``layout/ring.tcl`` was built in its place: in every stage the nfet fingers of the
+   inverter that drives p lose their link to the forward_n track and take forward_p instead.
+   The first tries stopped at the operating point, because an extraction that LVS can not match
+   names only the nets labelled in the top cell, so the startup deck's probe of vcm found
+   nothing. The core now labels vcm in its top cell as ``xbias_vcm``, the name that the matched
+   extraction gives it. With the patch the rings ran at 2.27 MHz at tt, below the wanted band,
+   and the startup bench counted no ring running (``signoff sim`` on a patched copy). The
+   benches went back to the schematic (below), so the schematic patch is the planted fault again,
+   and the layout patch returns with the extracted core.
 
-CI past its two hours with the drawn core
+Extracted core too slow for CI
    The first local ``.ci/run`` with the extracted core in every bench (revision 0108e0a) was
    stopped after 84 minutes. About 20 processes shared the eight cores, a channel segment cost
    264 CPU seconds per microsecond of simulated time against 188 on a quieter machine, its
    segments were at 7.6 of their 12.1 us, and power, startup, code_hold and the planted fault
    had not started, so the run would have passed its 120 minutes. The mismatch samples took
-   660 to 960 s of wall time each there. Two cuts followed, neither of which changes what a
-   bench checks:
+   660 to 960 s of wall time each there.
+
+   The same 2.5 us slice of a channel segment at tt, run side by side on the schematic core and
+   on the extracted core, took the same 10.5 thousand time points and 41 thousand iterations,
+   but 301 against 400 CPU seconds. The extraction lists every finger of the ring devices as a
+   device of its own (509 devices in the core against 67 instances in the schematic), so each
+   iteration evaluates several times more ring transistors. A second run with the channel bench
+   on the schematic and every deck bench on the extracted core (revision cb1beca) was still on
+   course for about 145 minutes: after 38 minutes its channel segments were at a third of their
+   length and only 10 of the 40 mismatch samples had started, each taking about 15 minutes of
+   wall time. Its curve and noise benches had finished: HD3 -73.06 / -70.01 / -73.41 dBc, gate
+   offsets after release 0.20 / 0.51 / 0.03 mV, rest frequencies 5.34 / 4.22 / 5.58 MHz and
+   input noise 2.66 / 2.39 / 2.88 uV (tt / slow / fast).
+
+   The benches of ``signoff/pintail.toml`` and ``signoff/crossed.toml`` therefore simulate the
+   core's schematic again, and the extracted core stands in ``signoff/pending``. Merging the
+   parallel fingers of the extraction into one device with m = N would make it as cheap as the
+   schematic without changing what it simulates; that is the next step. Two cuts stay, neither of
+   which changes what a bench checks:
 
    * The code search's first round runs codes 5, 6, 8 and 10 instead of 4, 7, 10 and 16. The
      slowest passing code has been 6, 7 or 8 at every corner and crossing, so the search ends
@@ -534,29 +552,18 @@ CI past its two hours with the drawn core
      code_hold alike. The fake-run tests of the search hold for all 32 outcomes, with at most 14
      runs.
    * The mismatch bench runs at reltol 5e-3 instead of the default 1e-3. On samples 1 to 3 at
-     slow (the same seeds) Kvco read 10.9796, 10.9810 and 10.9777 MHz/V against 10.9796,
-     10.9808 and 10.9777 MHz/V at 1e-3 (the stopped CI run), every sample started and was
-     monotonic, and the gate offsets before the stimulus moved by at most 0.07 mV. The three
-     samples took 830 CPU seconds together.
+     slow (the same seeds, extracted core) Kvco read 10.9796, 10.9810 and 10.9777 MHz/V against
+     10.9796, 10.9808 and 10.9777 MHz/V at 1e-3, every sample started and was monotonic, and the
+     gate offsets before the stimulus moved by at most 0.07 mV. On the schematic (the same seeds, against the local CI of b19d84f) Kvco read
+     11.9198, 11.9185 and 11.9679 MHz/V against 11.9188, 11.9176 and 11.9662 MHz/V, within
+     0.015%, and the gate offsets moved by at most 0.008 mV.
 
    Shorter mismatch windows (0.5 us steps, 0.3 us measured) were tried first and failed: at the
    slow corner the frequency script found too few steps in a window and read the rings as
    stopped.
-
-   Those cuts are not enough. The same 2.5 us slice of a channel segment at tt, run side by side
-   on the schematic core and on the extracted core, took the same 10.5 thousand time points and
-   41 thousand iterations, but 301 against 400 CPU seconds. The extraction lists every finger of
-   the ring devices as a device of its own (509 devices in the core against 67 instances in the
-   schematic), so each iteration evaluates several times more ring transistors. The channel bench
-   therefore still simulates the core's schematic, and that stands in ``signoff/pending``. Every
-   deck bench (curve, noise, mismatch, startup, power, and the crossed corners) simulates the
-   extracted core. Merging parallel fingers back into one device with m = N would make the
-   extraction as cheap as the schematic without changing what it simulates; that is the next
-   step.
 
 Step limit with the extracted cells
    With the kit's cells and the core extracted, a 0.5 ns step limit was tried again on 6-period
    slices. At tt the slice decoded within 1 LSB with no flip-flop event in 1,226 CPU seconds, but
    at fast the extension flip-flops toggled three times with no clock edge. The channel keeps its
    0.25 ns limit.
-

@@ -127,8 +127,8 @@ the item stands in ``signoff/pending``.
      - minor
      - The noise script finds the transconductor's pfet and resistor terms and fails when it finds
        none.
-     - ``noise`` bench on the extracted core in ``signoff/core.toml`` and
-       ``signoff/pintail.toml``; ``tests/test_noise_select.py``
+     - ``noise`` bench on the extracted core in ``signoff/core.toml``;
+       ``tests/test_noise_select.py``
    * - minor
      - A placement-only centroid break is invisible to LVS and C-only extraction.
      - minor
