@@ -44,7 +44,7 @@ fast is ff, 1.98 V, 85 C, low.
 | shifter_crossings (own row) | 0 lost crossings | 0 / 0 / 0 | 0 / 0 / 0 | curve |
 | input_noise, A-weighted, GM and degeneration | at most 12 uVrms | 2.66 / 2.38 / 2.89 uV | 2.66 / 2.39 / 2.88 uV | noise (.noise estimate) |
 | startup | 2 rings | 2 / 2 / 2 | 2 / 2 / 2 | startup |
-| power | at most 300 uW | 230.5 uW (tt) | 226.5 uW (tt) | power (whole channel at zero input, code 16) |
+| power | at most 300 uW | 230.5 uW (tt); 230.1 uW with this revision's deck (`signoff sim`) | 226.5 uW (tt) | power (whole channel at zero input, code 16) |
 | mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | 40 of 40, 40 of 40, 0.21% (slow) | 5 of 5 samples started and monotonic, Kvco 10.98 to 11.00 MHz/V (slow) | mismatch, 40 seeds |
 | code_hold_edges, code_hold_pulse (own rows) | 0 periods, at least 5 ns | 0, 15.54 / 15.73 / 15.47 ns | no core in this bench | code_hold |
 | model_agreement, sndr | 0.5% FS, 66 dB | open | open | the model is not built yet |
