@@ -30,9 +30,10 @@ schematic column gives the figures of the local `.ci/run` on a clean clone of re
 2026-12-20, whose circuits are those of this revision; since then the power deck places the
 channel's blocks itself, the mismatch bench runs at reltol 5e-3 and the code search starts from
 other codes (doc/design_notes.rst, "Extracted core too slow for CI"). The extracted column
-gives the same benches on the drawn core's C-only extraction, run outside CI on this layout:
-`signoff sim` for startup and power, and the curve, noise and crossed benches of two local CI
-runs that were stopped (revisions cb1beca and 0108e0a), whose finished benches are recorded.
+gives the same benches on the drawn core's C-only extraction, run outside CI: the curve, noise
+and mismatch benches (five samples) of a local CI run of revision cb1beca and the crossed corners
+of one of revision 0108e0a, both on this layout and both stopped before their end, and `signoff
+sim` runs of startup and power on the first drawing of the gate wiring (see "Drawn core").
 Corners: tt is typical, 1.8 V, 27 C; slow is ss, 1.5 V, -20 C, resistors and capacitors high;
 fast is ff, 1.98 V, 85 C, low.
 
