@@ -62,7 +62,11 @@ zero and -full scale at tt. The bench took 10,502 / 9,452 / 11,011 CPU seconds (
 1,024 / 1,198, the four segments 9,354 / 8,428 / 9,813), far above the aim of 30 CPU minutes a
 corner. That local `.ci/run` took 5,833 s of wall time and 42,103 s of user CPU on eight cores,
 and the CI run of the landing after it (revision 5f95faf, with the drawn core's configuration)
-took 6,790 s.
+took 6,790 s. In the b19d84f run code_hold printed nothing, because its clock-generator runs
+passed a 10-minute limit of their own while the channel's segments ran (now 45 minutes, see the
+design notes); its figures in the table come from `signoff sim signoff/pintail.toml code_hold
+--corner tt,slow,fast` run alone afterwards (codes 9 / 10 / 8, eight edges in every master
+period at all four supply and temperature extremes).
 
 The extracted core is not in the benches of CI yet. Magic lists every finger of the ring
 devices as a device of its own (509 devices against 67 instances in the schematic), so a channel
