@@ -505,8 +505,11 @@ Power bench without an operating point
    With the core extracted, the power deck's probe of vcm through the channel's hierarchy
    (``xchannel.xcore.xbias.vcm``) named no node, because the extraction flattens the core and
    signoff renames only probes of a listed cell placed in the deck itself. The expression then
-   left a floating node and the operating point failed at slow and fast. The power deck now
-   places the channel's blocks at its own top level, as the other decks place the core.
+   left a floating node and the operating point failed at slow and fast. A deck that placed the
+   channel's blocks at its own top level ran (226.5 uW at tt on the extracted core, 230.12 uW on
+   the schematic), but it repeated the body of ``channel.spice``. With the benches back on the
+   schematic the power deck is unchanged; the probe has to be solved without that copy when the
+   extracted core returns.
 
 Planted ring fault on the layout
    With the core extracted, a patch to the ring stage's schematic no longer reaches the benches.

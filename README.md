@@ -27,9 +27,8 @@ of earlier advances.
 The benches of `signoff/pintail.toml` and `signoff/crossed.toml` simulate the schematics
 (estimated wire loads, and the kit's standard cells as extracted from their layouts). The
 schematic column gives the figures of the local `.ci/run` on a clean clone of revision b19d84f on
-2026-12-20, whose circuits are those of this revision; since then the power deck places the
-channel's blocks itself, the mismatch bench runs at reltol 5e-3 and the code search starts from
-other codes (doc/design_notes.rst, "Extracted core too slow for CI"). The extracted column
+2026-12-20, whose circuits are those of this revision; since then the mismatch bench runs at
+reltol 5e-3 and the code search starts from other codes (doc/design_notes.rst, "Extracted core too slow for CI"). The extracted column
 gives the same benches on the drawn core's C-only extraction, run outside CI: the curve, noise
 and mismatch benches (five samples) of a local CI run of revision cb1beca and the crossed corners
 of one of revision 0108e0a, both on this layout and both stopped before their end, and `signoff
@@ -45,7 +44,7 @@ fast is ff, 1.98 V, 85 C, low.
 | shifter_crossings (own row) | 0 lost crossings | 0 / 0 / 0 | 0 / 0 / 0 | curve |
 | input_noise, A-weighted, GM and degeneration | at most 12 uVrms | 2.66 / 2.38 / 2.89 uV | 2.66 / 2.39 / 2.88 uV | noise (.noise estimate) |
 | startup | 2 rings | 2 / 2 / 2 | 2 / 2 / 2 | startup |
-| power | at most 300 uW | 230.5 uW (tt); 230.1 uW with this revision's deck (`signoff sim`) | 226.5 uW (tt) | power (whole channel at zero input, code 16) |
+| power | at most 300 uW | 230.5 uW (tt) | 226.5 uW (tt, a deck with the channel's blocks at its top level) | power (whole channel at zero input, code 16) |
 | mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | 40 of 40, 40 of 40, 0.21% (slow) | 5 of 5 samples started and monotonic, Kvco 10.98 to 11.00 MHz/V (slow) | mismatch, 40 seeds |
 | code_hold_edges, code_hold_pulse (own rows) | 0 periods, at least 5 ns | 0, 15.54 / 15.73 / 15.47 ns | no core in this bench | code_hold |
 | model_agreement, sndr | 0.5% FS, 66 dB | open | open | the model is not built yet |
