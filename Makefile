@@ -9,9 +9,9 @@ VENV := build/venv
 # the benches and script tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists kitcells logic layout layout-png channel slices crossed test script-tests decoder-tests signoff
+.PHONY: all netlists kitcells logic layout merged layout-png channel slices crossed test script-tests decoder-tests signoff
 
-all: netlists kitcells logic layout $(VENV)/.done
+all: netlists kitcells logic layout merged $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
@@ -55,6 +55,15 @@ build/layout/core.gds: layout/core.tcl $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/core.log; exit 1; }
+
+# Magic's extraction of the core lists every finger as a device, which costs the benches twice the
+# CPU; they take it with each parallel group merged into one device with m = mult = N. It comes
+# from signoff/core.toml, which has no extracted key, so signoff writes Magic's netlist.
+merged: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice scripts/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 scripts/merge_fingers.py build/extracted/core.spice $@
 
 # picture of the core for the documents, with KLayout's Python
 layout-png: build/layout/core.gds

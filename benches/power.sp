@@ -14,7 +14,8 @@ vreset reset_source 0 pwl(0 0 {release} 0 {release+5n} {vdd})
 rreset reset_source rst_n 1k
 vmclk mclk_source 0 pulse(0 {vdd} 1.2u 1n 1n {period/2-1n} {period})
 rmclk mclk_source mclk 200
-* code 16, the middle of the range, near the code that the search picks at typical
+* Code 16 draws about 1.4 times the IDAC current of the codes that the search picks (8 to 10),
+* so the figure errs high.
 vcode4 code4 0 {vdd}
 vcode3 code3 0 0
 vcode2 code2 0 0
@@ -47,7 +48,7 @@ cload_n0 wn0 0 10f
 * The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
 .options klu gmin=1e-15
 .tran 1n 4.95u
-.meas tran gate_offset_p_mv find par('(v(inp)-v(xchannel.xcore.xbias.vcm))*1000') at=2.99u
-.meas tran gate_offset_n_mv find par('(v(inn)-v(xchannel.xcore.xbias.vcm))*1000') at=2.99u
+.meas tran gate_offset_p_mv find par('(v(inp)-v(xchannel.xcore.xbias_vcm))*1000') at=2.99u
+.meas tran gate_offset_n_mv find par('(v(inn)-v(xchannel.xcore.xbias_vcm))*1000') at=2.99u
 .meas tran power_uw avg par('-v(vdd_source)*i(vsupply)*1e6') from=3.6u to=4.902u
 .end
