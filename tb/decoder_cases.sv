@@ -89,6 +89,11 @@ module decoder_cases;
 
     // positions where both flip-flops are settled for any skew within two steps
     function automatic bit seed_window(input integer b);
+        return (b >= 2 && b <= 5) || (b >= 10 && b <= 13);
+    endfunction
+
+    // the positions at least three steps from both toggles, a window too narrow for some rates
+    function automatic bit narrow_seed_window(input integer b);
         return b == 3 || b == 4 || b == 11 || b == 12;
     endfunction
     // Random numbers, one fixed seed per run of the bench
@@ -478,8 +483,7 @@ module decoder_cases;
                 e = e + 1;
             end
             // Every trial must decode: valid comes within three master periods of the release,
-            // which leaves the seed window (b 3, 4, 11, 12) room to be hit by either ring, and the
-            // advances add up to the true count between the seeding word and the last word.
+            // and the advances add up to the true count between the seeding word and the last word.
             if (first_p < 0 || first_p > release_edge + 24)
                 case_error($sformatf("p: first valid advance at edge %0d, release after edge %0d", first_p, release_edge));
             if (first_n < 0 || first_n > release_edge + 24)
@@ -495,7 +499,172 @@ module decoder_cases;
             case_error($sformatf("releases at only %0d ring p positions (%b)", phases_seen, release_phases));
         end_case();
     endtask
+    // Seeding with the real clk_ss edges
+    // Rising edges fall at odd multiples of tau after each master edge. Edge n counts from a
+    // rising mclk at time zero.
+    localparam real MASTER_PERIOD       = 1000.0 / 3.072;
+    localparam int  TWICE_MASTER_BOUND  = 4;      // edges from the first word to the first advance
+    localparam int  RATE_RANGE_BOUND    = 20;
+    localparam int  CHECKED_ADVANCES    = 6;      // advances checked after the first one
+    localparam int  TWICE_MASTER_PHASES = 128;
+    localparam int  RATE_SWEEP_PHASES   = 16;
+    localparam int  NARROW_PHASES       = 4096;
+
+    function automatic real edge_time(input real tau, input integer n);
+        return (n / 8) * MASTER_PERIOD + ((n % 8) / 4) * (MASTER_PERIOD / 2.0) + (2 * (n % 4) + 1) * tau;
+    endfunction
+
+    function automatic integer ring_count_at(input real rate, input real phase, input real t);
+        return floor_int(phase + rate * t);
+    endfunction
+
+    // One reset and release of the decoder with the ring at the given rate and phase (steps at
+    // time zero). The extension flip-flops are released 30 ns before the first readable word, which
+    // comes at edge `first`. Returns the edges from that word to the first valid advance, or -1
+    // when none came in `limit` + CHECKED_ADVANCES edges.
+    task automatic seed_run(input real mhz, input real tau, input real phase, input integer first,
+                            input integer sr, input integer sf, input integer limit, output integer edges);
+        real    rate, t, t_next;
+        integer count, count_last, expected, checked;
+        bit     seeded_here;
+        rate         = 16.0 * mhz / 1000.0;
+        edges        = -1;
+        checked      = 0;
+        seeded_here  = 1'b0;
+        count_last   = 0;
+        in_reset     = 1'b0;
+        release_time = edge_time(tau, first) - 30.0;
+
+        #2 rst_n = 1'b0;
+        word_valid = 1'b0;
+        #2 rst_n = 1'b1;
+
+        for (int n = first; n <= first + limit + CHECKED_ADVANCES && checked < CHECKED_ADVANCES; n++) begin
+            t          = edge_time(tau, n);
+            count      = ring_count_at(rate, phase, t);
+            word       = sampled_word(rate, phase, sr, sf, t);
+            word_valid = 1'b1;
+            #1 clk = 1'b1;
+            #1;
+            if (!seeded_here) begin
+                if (valid !== 1'b0)
+                    case_error($sformatf("%.3f MHz tau %.2f phase %.3f: valid before a seeding word (b %0d)",
+                                         mhz, tau, phase, mod16(count)));
+                seeded_here = seed_window(mod16(count));
+            end else begin
+                expected = count - count_last;
+                if (valid !== 1'b1 || advance !== expected[4:0])
+                    case_error($sformatf("%.3f MHz tau %.2f phase %.3f skews r %0d f %0d, b %0d: advance %0d valid %b, true %0d",
+                                         mhz, tau, phase, sr, sf, mod16(count), advance, valid, expected));
+                if (valid === 1'b1 && edges < 0)
+                    edges = n - first;
+                checked = checked + 1;
+            end
+            count_last = count;
+            #6 clk = 1'b0;
+            t_next = edge_time(tau, n + 1);
+            #(t_next - t - 8.0);
+        end
+    endtask
+
+    // Case 7: a ring at twice the master rate samples the same positions every half period, so
+    // every phase must seed within the bound. The narrow window is counted on the same edges over a
+    // finer grid, to show the phases it never reaches.
+    task automatic case_seed_twice_master();
+        real    taus [0:2];
+        real    phase, mhz;
+        integer edges, largest, silent, narrow_misses, swept_misses, reached;
+        begin_case("seed_twice_master");
+        taus[0] = 17.0;
+        taus[1] = 17.35;
+        taus[2] = 17.7;
+        mhz     = 2.0 * 3.072;
+        largest = 0;
+        silent  = 0;
+        for (int k = 0; k < 3; k++) begin
+            // one master period holds every position this ring is ever sampled at
+            narrow_misses = 0;
+            swept_misses  = 0;
+            for (int p = 0; p < NARROW_PHASES; p++) begin
+                phase   = 16.0 * p / NARROW_PHASES;
+                reached = 0;
+                for (int n = 0; n < 8; n++)
+                    if (narrow_seed_window(mod16(ring_count_at(16.0 * mhz / 1000.0, phase, edge_time(taus[k], n)))))
+                        reached = reached + 1;
+                if (reached == 0) begin
+                    narrow_misses = narrow_misses + 1;
+                    if (p % (NARROW_PHASES / TWICE_MASTER_PHASES) == 0)
+                        swept_misses = swept_misses + 1;
+                end
+            end
+
+            for (int p = 0; p < TWICE_MASTER_PHASES; p++) begin
+                phase = 16.0 * p / TWICE_MASTER_PHASES;
+                for (int first = 0; first < 8; first++) begin
+                    seed_run(mhz, taus[k], phase, first, (p + first) % 5 - 2, (p / 5 + first) % 5 - 2,
+                             TWICE_MASTER_BOUND, edges);
+                    if (edges > largest) largest = edges;
+                    if (edges < 0) begin
+                        silent = silent + 1;
+                        case_error($sformatf("tau %.2f phase %.3f first edge %0d: no advance", taus[k], phase, first));
+                    end else if (edges > TWICE_MASTER_BOUND)
+                        case_error($sformatf("tau %.2f phase %.3f first edge %0d: first advance %0d edges after the first word",
+                                             taus[k], phase, first, edges));
+                end
+            end
+            $display("  %s: tau %.2f ns, b 3, 4, 11, 12 alone never reached at %0d of %0d phases (%.1f%%)",
+                     case_name, taus[k], narrow_misses, NARROW_PHASES, 100.0 * narrow_misses / NARROW_PHASES);
+            // without such phases the sweep would not test the hazard
+            if (swept_misses == 0)
+                case_error($sformatf("tau %.2f: every swept phase reaches b 3, 4, 11 or 12", taus[k]));
+        end
+        $display("  %s: largest %0d edges from the first word to the first advance (bound %0d), %0d runs without one",
+                 case_name, largest, TWICE_MASTER_BOUND, silent);
+        end_case();
+    endtask
+
+    // Case 8: rates from 3 to 12 MHz and the rates whose sampled positions repeat every period or
+    // two (1, 1.5 and 3 times the master clock), at both ends of the delay-line range
+    task automatic case_seed_rate_sweep();
+        real    taus [0:3];
+        real    mhz;
+        integer edges, largest, silent, runs;
+        begin_case("seed_rate_sweep");
+        taus[0] = 0.79 * MASTER_PERIOD / 16.0;
+        taus[1] = 17.0;
+        taus[2] = 17.7;
+        taus[3] = 0.94 * MASTER_PERIOD / 16.0;
+        largest = 0;
+        silent  = 0;
+        runs    = 0;
+        for (int i = 0; i < 40; i++) begin
+            if (i < 37)       mhz = 3.0 + 0.25 * i;
+            else if (i == 37) mhz = 3.072;
+            else if (i == 38) mhz = 1.5 * 3.072;
+            else              mhz = 3.0 * 3.072;
+            for (int k = 0; k < 4; k++)
+                for (int p = 0; p < RATE_SWEEP_PHASES; p++)
+                    for (int first = 0; first < 8; first += 3) begin
+                        seed_run(mhz, taus[k], 16.0 * p / RATE_SWEEP_PHASES + 0.37, first, (p + i) % 5 - 2, (p + k + first) % 5 - 2,
+                                 RATE_RANGE_BOUND, edges);
+                        runs = runs + 1;
+                        if (edges > largest) largest = edges;
+                        if (edges < 0) begin
+                            silent = silent + 1;
+                            case_error($sformatf("%.3f MHz tau %.2f phase %0d first edge %0d: no advance",
+                                                 mhz, taus[k], p, first));
+                        end else if (edges > RATE_RANGE_BOUND)
+                            case_error($sformatf("%.3f MHz tau %.2f phase %0d first edge %0d: first advance %0d edges after the first word",
+                                                 mhz, taus[k], p, first, edges));
+                    end
+        end
+        $display("  %s: largest %0d edges from the first word to the first advance in %0d runs (bound %0d), %0d runs without one",
+                 case_name, largest, runs, RATE_RANGE_BOUND, silent);
+        end_case();
+    endtask
     // Run all cases
+    localparam int CASES_EXPECTED = 49;
+
     initial begin
         case_gray_order();
         case_johnson_sequence();
@@ -508,7 +677,10 @@ module decoder_cases;
         case_logic_reset("logic_reset_gap_p6_n12", 6.0, 12.0);
         case_logic_reset("logic_reset_gap_p12_n6", 12.0, 6.0);
         case_random_soak();
+        case_seed_twice_master();
+        case_seed_rate_sweep();
 
+        $display("decoder cases expected: %0d", CASES_EXPECTED);
         $display("decoder cases: %0d passed, %0d failed", cases_passed, cases_failed);
         for (int i = 0; i < failed_names.size(); i++)
             $display("%s", failed_names[i]);

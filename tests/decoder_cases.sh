@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Runs the compiled decoder cases and judges their output. Fails when the bench exits with an
-# error, when its summary line is missing, or when a case fails that the misses file does not
-# list. A listed miss is printed and does not fail.
+# error, when its summary line is missing, when fewer or more cases ran than the bench expects,
+# or when a case fails that the misses file does not list. A listed miss is printed and does not
+# fail.
 # Usage: tests/decoder_cases.sh BENCH.vvp LOG MISSES
 set -u -o pipefail
 bench=$1
@@ -20,8 +21,26 @@ if [ "$(printf '%s' "$summary" | grep -c '^')" -ne 1 ]; then
 fi
 failed_count=${summary##*, }
 failed_count=${failed_count%% *}
+passed_count=${summary#decoder cases: }
+passed_count=${passed_count%% *}
 
-# the failing cases, from their FAIL lines, must agree with the summary
+# every case in the bench's list must have run
+expected=$(grep -E '^decoder cases expected: [0-9]+$' "$log")
+if [ "$(printf '%s' "$expected" | grep -c '^')" -ne 1 ]; then
+    echo "decoder-tests: no single line with the expected case count in $log"
+    exit 1
+fi
+expected_count=${expected##*: }
+if [ $((passed_count + failed_count)) -ne "$expected_count" ]; then
+    echo "decoder-tests: $((passed_count + failed_count)) cases ran, the bench expects $expected_count"
+    exit 1
+fi
+
+# the PASS and FAIL lines must agree with the summary
+if [ "$(grep -c -E '^PASS ' "$log")" -ne "$passed_count" ]; then
+    echo "decoder-tests: the summary counts $passed_count passes, the log has other PASS lines"
+    exit 1
+fi
 failed_names=$(grep -E '^FAIL ' "$log" | awk '{print $2}')
 if [ "$(printf '%s' "$failed_names" | grep -c '^')" -ne "$failed_count" ]; then
     echo "decoder-tests: the summary counts $failed_count failures, the log has other FAIL lines"
