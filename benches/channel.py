@@ -12,13 +12,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from scripts import phase_count, rawfile, toggles  # noqa: E402
+from scripts import cic, phase_count, rawfile, toggles  # noqa: E402
 
 PERIOD = 1 / 3.072e6
 FULL_SCALE = 0.25            # peak differential at the pins
 MEMS_FARAD = 1e-12           # bench model of each MEMS half
 INPUT_DIVIDER = 1.54         # MEMS source over pin amplitude, from the curve bench's pin span
-SETTLE = 3e-6                # supply ramp and bias settling before rst_n may rise
+SETTLE = 2.2e-6              # supply ramp and bias settling before rst_n may rise
 MCLK_START = 1.2e-6
 RELEASE_AFTER_EDGE = 30e-9   # rst_n rises this long after the edge that opens the long gap
 PERIODS = int(os.environ.get("CHANNEL_PERIODS", "100"))
@@ -48,6 +48,13 @@ SEARCH_OPTIONS = "klu bypass=1"
 EXTENSIONS = [(f"xchannel.ext{edge}_{ring}", f"xchannel.xreadout.xenc_{ring}.clock_{edge}")
               for ring in "pn" for edge in "rf"]
 TOGGLE_WINDOW = 2e-9
+
+# The logic registers each sampler word at the next edge and decodes it one edge later, so log
+# line k holds the advance of the sample taken two edges before.
+LATENCY = 2
+# One LSB of error in the running n - p count moves the sum over a frame of eight edges by up to
+# 8, and dout, the difference of two frame sums, by up to 16.
+DOUT_BOUND = 16
 
 
 class BenchError(RuntimeError):
@@ -450,26 +457,58 @@ def toggle_checks(vectors, vdd, release):
     return spurious, missed
 
 
+def output_check(log, index, edges, rings):
+    """dout against a CIC2 by 8 of the two rings' own step counts, at every strobe.
+
+    Each log line holds the registers after its edge, so the decimator sees one line's advances,
+    valid flag and frame marker at the next edge. The reference takes the same valid edges and
+    the same frame markers, with each ring's count taken one readout delay before the sample.
+    Returns the largest difference in output codes and the number of strobes whose dout differs
+    from the same model run on the logic's own advances.
+    """
+    if np.any(np.diff(index) != 1):
+        raise BenchError("the logic's log skips a sampling edge")
+    valid = log[:, 3].astype(int)
+    frame = log[:, 4].astype(int)
+    if np.any(valid[1:] & (index[:-1] < LATENCY)):
+        raise BenchError("a valid advance comes before its sample could be taken")
+    sample = edges[np.maximum(index - LATENCY, 0)]
+    advances = {}
+    for ring, (steps, delay) in rings.items():
+        counts = phase_count.count_at(steps, sample - delay)
+        advances[ring] = np.diff(counts, prepend=counts[0])
+    reference = np.where(valid == 1, advances["n"] - advances["p"], 0)
+    decoded = np.where(valid == 1, log[:, 2] - log[:, 1], 0)
+    strobes = np.nonzero(frame[:-1] == 1)[0] + 1
+    if len(strobes) < 2:
+        raise BenchError(f"only {len(strobes)} output strobes in the log")
+    expected = cic.cic2(reference[:-1], valid[:-1], frame[:-1])[strobes - 1]
+    own = cic.cic2(decoded[:-1], valid[:-1], frame[:-1])[strobes - 1]
+    logged = log[strobes, 7]
+    return float(np.max(np.abs(logged - expected))), int(np.count_nonzero(logged != own))
+
+
 def agreement(folder, vdd, release, start, windows, periods, name):
     vectors = rawfile.read(folder / "channel.raw")
     time = vectors["time"]
     events = toggle_checks(vectors, vdd, release)
     edges = phase_count.rising_edges(time, vectors["v(clk_ss)"], vdd / 2)
     log = read_log(folder)
-    # The logic registers each sampler word at the next edge and decodes it one edge later,
-    # so log line k holds the advance of the sample taken two edges before.
-    latency = 2
     # Before reset release the clock generator is still starting and may glitch.
     log = log[log[:, 0] * 1e-9 > release]
     logged = log[:, 0] * 1e-9
     index = np.array([np.argmin(np.abs(edges - t)) for t in logged])
     if np.max(np.abs(edges[index] - logged)) > 2e-9 or len(set(index)) != len(index):
         raise BenchError("the logic's edges do not line up with clk_ss in the waveform")
+    if not np.any(log[:, 3] == 1):
+        raise BenchError(f"the logic gave no valid output after the release in segment {name}")
+    edges_to_valid = int(np.argmax(log[:, 3] == 1)) + 1
+    print(f"{name}_edges_to_valid = {edges_to_valid}")
     valid = np.nonzero(log[:, 3] == 1)[0]
-    valid = valid[(index[valid] >= latency) & (edges[index[valid] - latency] > start)]
+    valid = valid[(index[valid] >= LATENCY) & (edges[index[valid] - LATENCY] > start)]
     if len(valid) < 6 * periods:
         raise BenchError(f"only {len(valid)} decoded samples after the stimulus starts in segment {name}")
-    sample_times = edges[index[valid] - latency]
+    sample_times = edges[index[valid] - LATENCY]
     difference = vectors["v(inp)"] - vectors["v(inn)"]
     for window_name, first, last in windows:
         if window_name in ("plus", "minus"):
@@ -479,12 +518,15 @@ def agreement(folder, vdd, release, start, windows, periods, name):
     # as it was that long before the sampling edge. Their delay is measured here from the ring and
     # level-shifter waveforms, and the ring's count is taken that much before each edge; the count
     # at the edge itself is printed beside it.
-    worst, missed = 0.0, 0
+    worst, missed, delays, rings = 0.0, 0, [], {}
     for ring, column in (("p", 1), ("n", 2)):
         pairs = [(vectors[f"v(xchannel.{ring}p{k})"], vectors[f"v(xchannel.{ring}n{k})"]) for k in range(8)]
         outputs = [vectors[f"v(xchannel.xreadout.t{ring}{k})"] - vdd / 2 for k in range(8)]
-        delay = phase_count.readout_delay(time, pairs, outputs)
+        every = phase_count.readout_delays(time, pairs, outputs)
+        delay = float(np.median(every))
+        delays.extend(every)
         ring_steps = phase_count.step_times(time, pairs)
+        rings[ring] = (ring_steps, delay)
         raw_error, _ = phase_count.compare(log[valid, column], phase_count.count_at(ring_steps, sample_times))
         counts = phase_count.count_at(ring_steps, sample_times - delay)
         error, slips = phase_count.compare(log[valid, column], counts)
@@ -498,7 +540,10 @@ def agreement(folder, vdd, release, start, windows, periods, name):
                 raise BenchError(f"ring {ring} made {len(window)} steps on the {window_name} step of segment {name}")
             print(f"ring_{ring}_{window_name}_mhz = {(len(window) - 1) / (window[-1] - window[0]) / 16e6:.4f}")
         worst, missed = max(worst, error), missed + slips
-    return worst, missed, events
+    dout_error, logic_mismatches = output_check(log, index, edges, rings)
+    print(f"{name}_dout_error_codes = {dout_error:.0f}")
+    return {"error": worst, "missed": missed, "events": events, "delays": (min(delays), max(delays)),
+            "dout_error": dout_error, "logic_mismatches": logic_mismatches, "edges_to_valid": edges_to_valid}
 
 
 def cpu_seconds():
@@ -530,15 +575,20 @@ def main():
     print(f"run_cpu_seconds = {cpu_seconds() - search_cpu:.0f}")
     if worst_offset > 2:
         raise BenchError(f"gate minus vcm is {worst_offset:.2f} mV before the stimulus, above 2 mV")
-    error, missed, spurious, unanswered = 0.0, 0, 0, 0
-    for name, where, start, windows, periods in runs:
-        found = agreement(where, conditions["vdd"], release, start, windows, periods, name)
-        error, missed = max(error, found[0]), missed + found[1]
-        spurious, unanswered = spurious + found[2][0], unanswered + found[2][1]
+    found = [agreement(where, conditions["vdd"], release, start, windows, periods, name)
+             for name, where, start, windows, periods in runs]
+    spurious = sum(item["events"][0] for item in found)
+    unanswered = sum(item["events"][1] for item in found)
     print(f"spurious_toggles = {spurious}")
     print(f"missed_toggles = {unanswered}")
-    print(f"code_error_lsb = {error:.3f}")
-    print(f"missed_cycles = {missed}")
+    print(f"code_error_lsb = {max(item['error'] for item in found):.3f}")
+    print(f"missed_cycles = {sum(item['missed'] for item in found)}")
+    print(f"readout_delay_min_ns = {min(item['delays'][0] for item in found) * 1e9:.2f}")
+    print(f"readout_delay_max_ns = {max(item['delays'][1] for item in found) * 1e9:.2f}")
+    print(f"edges_to_first_valid = {max(item['edges_to_valid'] for item in found)}")
+    print(f"dout_bound_codes = {DOUT_BOUND}")
+    print(f"dout_logic_mismatches = {sum(item['logic_mismatches'] for item in found)}")
+    print(f"dout_error_codes = {max(item['dout_error'] for item in found):.0f}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     if spurious or unanswered:
         raise BenchError(f"{spurious} extension toggles follow no clock edge and {unanswered} clock edges no toggle,"

@@ -40,8 +40,9 @@ def step_times(time, pairs, hysteresis=0.05):
     return np.sort(np.concatenate(every))
 
 
-def readout_delay(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
-    """Median delay from each pair's differential crossing to the next crossing of its output.
+def readout_delays(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
+    """Delay from each pair's differential crossing to the next crossing of its output, for
+    every crossing that such an output crossing follows within longest.
 
     outputs[k] is the readout of pair k with its threshold already taken off.
     """
@@ -57,7 +58,12 @@ def readout_delay(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
         delays.extend(gaps[gaps < longest])
     if len(delays) < len(pairs):
         raise PhaseError(f"only {len(delays)} readout crossings follow the ring's")
-    return float(np.median(delays))
+    return np.array(delays)
+
+
+def readout_delay(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
+    """Median of readout_delays."""
+    return float(np.median(readout_delays(time, pairs, outputs, hysteresis, longest)))
 
 
 def unanswered(time, pairs, outputs, start, stop, hysteresis=0.05, longest=100e-9):

@@ -124,6 +124,21 @@ def test_readout_delay_of_shifted_copy():
     assert phase_count.readout_delay(time, pairs, early) > 20e-9
 
 
+def test_readout_delays_keep_rise_and_fall_apart():
+    time, pairs = ring(6e6)
+    rising, falling = 12e-9, 18e-9
+    outputs = []
+    for p, n in pairs:
+        # the output rises 12 ns and falls 18 ns after the ring crosses
+        late_rise = np.interp(time - rising, time, p - n) > 0
+        late_fall = np.interp(time - falling, time, p - n) > 0
+        outputs.append(np.where(late_rise | late_fall, 0.9, -0.9))
+    delays = phase_count.readout_delays(time, pairs, outputs)
+    assert delays.min() == pytest.approx(rising, abs=0.2e-9)
+    assert delays.max() == pytest.approx(falling, abs=0.2e-9)
+    assert phase_count.readout_delay(time, pairs, outputs) == pytest.approx(15e-9, abs=3.1e-9)
+
+
 def test_readout_delay_refuses_silent_output():
     time, pairs = ring(6e6)
     flat = [np.full(time.size, -0.9)] * 8
