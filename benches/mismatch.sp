@@ -1,6 +1,5 @@
 * mismatch: one sample of the core over 9 DC points, stepped in one transient
 .param release=3u
-.include ../spice/core.spice
 .include fixture_supply.spice
 .include loads_shifters.spice
 

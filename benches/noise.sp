@@ -1,5 +1,4 @@
 * noise: input-referred noise of the core's transconductor and degeneration, from .noise
-.include ../spice/core.spice
 
 vsupply vdd 0 {vdd}
 vss vss 0 0

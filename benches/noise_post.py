@@ -20,11 +20,19 @@ def statements(text):
     return [line.split() for line in joined.splitlines() if line.strip() and not line.startswith("*")]
 
 
+def multiplicity(words):
+    """How many devices one line stands for: its m, 1 without one."""
+    found = [word.split("=", 1)[1] for word in words if word.lower().startswith("m=")]
+    return int(float(found[-1])) if found else 1
+
+
 def flat_transconductor(text, subckt="core"):
-    """Instances of the input units and their degeneration strips in a flat (extracted) core.
+    """Instances of the input units and their degeneration strips in a flat (extracted) core,
+    each with the number of devices that it stands for.
 
     A unit is a pfet whose gate is inp or inn and whose drain or source is top_p or top_n;
-    a strip is a poly resistor on the other channel terminal of such a unit.
+    a strip is a poly resistor on the other channel terminal of such a unit. A merged
+    netlist carries a half's parallel units as one line with m, so they count by m.
     """
     devices = []
     inside = False
@@ -36,15 +44,17 @@ def flat_transconductor(text, subckt="core"):
             inside = False
         elif inside and keyword.startswith("x"):
             model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
-            devices.append((keyword, model, [node.lower() for node in words[1:words.index(model)]] if model else []))
-    units, sources = set(), set()
-    for name, model, nodes in devices:
+            nodes = [node.lower() for node in words[1:words.index(model)]] if model else []
+            devices.append((keyword, model, nodes, multiplicity(words)))
+    units, sources = {}, set()
+    for name, model, nodes, count in devices:
         if "pfet" in model and len(nodes) == 4 and nodes[1] in ("inp", "inn"):
             channel = {nodes[0], nodes[2]}
             if channel & {"top_p", "top_n"}:
-                units.add(name)
+                units[name] = count
                 sources |= channel - {"top_p", "top_n"}
-    strips = {name for name, model, nodes in devices if "res_high_po" in model and set(nodes[:2]) & sources}
+    strips = {name: count for name, model, nodes, count in devices
+              if "res_high_po" in model and set(nodes[:2]) & sources}
     return units, strips
 
 
@@ -61,9 +71,10 @@ def main():
     else:
         # an extracted core is flat, so the halves are found by their connections
         units, strips = flat_transconductor((common.folder() / "cells.spice").read_text(errors="replace"))
-        if len(units) != 20 or len(strips) != 4:
-            raise common.PostError(f"found {len(units)} input units and {len(strips)} degeneration strips in the core, not 20 and 4")
-        instances = units | strips
+        unit_count, strip_count = sum(units.values()), sum(strips.values())
+        if unit_count != 20 or strip_count != 4:
+            raise common.PostError(f"found {unit_count} input units and {strip_count} degeneration strips in the core, not 20 and 4")
+        instances = set(units) | set(strips)
 
         def chosen(name):
             found = DEVICE.match(name)

@@ -1,5 +1,4 @@
 * power: the channel's analog blocks on one supply at zero input, over whole master periods
-.include ../spice/core.spice
 .include ../spice/readout.spice
 .include ../spice/clock.spice
 .include ../spice/channel.spice
