@@ -15,7 +15,7 @@ all: netlists kitcells logic layout merged $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy==2.4.6 pytest==9.2.0
 	@touch $@
 
 netlists: $(NETLISTS)

@@ -14,7 +14,15 @@ def test_hd3_of_cubic():
         expected = 20 * np.log10(third / (1 + sign * 3 * third))
         assert hd3_dbc(x, x + sign * a3 * x ** 3, amplitude) == pytest.approx(expected, abs=0.05)
     assert hd3_dbc(x, x + a3 * x ** 3, amplitude) < hd3_dbc(x, x - a3 * x ** 3, amplitude)
-    assert hd3_dbc(x, x + a3 * x ** 3, amplitude / 2) == pytest.approx(expected - 12, abs=0.5)
+
+
+def test_hd3_falls_12_db_at_half_amplitude():
+    x = np.linspace(-0.25, 0.25, 17)
+    a3, amplitude = 2.0, 0.0625
+    third = a3 * amplitude ** 2 / 4
+    expected = 20 * np.log10(third / (1 + 3 * third))
+    assert hd3_dbc(x, x + a3 * x ** 3, amplitude) == pytest.approx(expected, abs=0.05)
+    assert hd3_dbc(x, x + a3 * x ** 3, 2 * amplitude) == pytest.approx(expected + 12, abs=0.5)
 
 
 def test_hd3_ignores_even_order():
@@ -43,6 +51,15 @@ def test_integrate_tone_at_1khz():
     density = np.where(np.abs(f - 1000) < 0.5, 1e-3, 0.0)
     unweighted = 1e-3 * np.sqrt(1.0)
     assert integrate(f, density) == pytest.approx(unweighted, rel=0.05)
+
+
+def test_integrate_weights_amplitude_not_power():
+    # A tone at 100 Hz is weighted by -19.1 dB in amplitude; weighting its power by the gain
+    # itself would give -9.6 dB.
+    f = np.linspace(10, 30000, 29991)
+    low = integrate(f, np.where(np.abs(f - 100) <= 2, 1e-3, 0.0))
+    reference = integrate(f, np.where(np.abs(f - 1000) <= 2, 1e-3, 0.0))
+    assert 20 * np.log10(low / reference) == pytest.approx(-19.1, abs=0.2)
 
 
 def test_integrate_white_noise_below_unweighted():
