@@ -210,12 +210,30 @@ Extension parity read at its toggle
 Seed window with no margin
    The decoder's directed cases showed that learning the constant at b 2 to 5 and 10 to 13 is right
    for exactly two steps of flip-flop skew and wrong for three, and a wrong constant is kept until
-   the next reset. The constant is now learned only at b 3, 4, 11 and 12, three steps from either
-   toggle. Seeding can then take a few more edges (at most 14 in the cases with 6 and 12 MHz rings),
-   so the reset case allows three master periods. Note that at rest the ring runs within about 1%
-   of twice the master rate, so the sampled positions nearly repeat every master period and can
-   miss the seed window for many periods. On the 6-period slice at the fast corner the positions
-   at rest were 8, 14, 1 and 5, and the decoder seeded only once the stimulus moved the rings.
+   the next reset. The constant was then learned only at b 3, 4, 11 and 12, three steps from either
+   toggle. Seeding could then take a few more edges (at most 14 in the cases with 6 and 12 MHz
+   rings), so the reset case allows three master periods.
+
+Seed window missed at twice the master rate
+   With the narrow window a ring at exactly twice the master rate is sampled at the same four
+   positions in every half period, and at some ring phases none of them is 3, 4, 11 or 12, so the
+   decoder never seeds while the ring stays there. The ring rests within a few percent of that
+   rate at several corners (positions 8, 14, 1 and 5 at rest on a 6-period slice at fast). The
+   case ``seed_twice_master`` of ``make decoder-tests`` counts the phases that the narrow window
+   never reaches on a grid of 4,096: 702 (17.1%) at tau 17.0 ns, 844 (20.6%) at 17.35 ns and 984
+   (24.0%) at 17.7 ns. No window with a third step of margin can close that hole. An enumeration
+   of the sampled words found a ring at twice the master rate with two steps of skew whose words
+   equal those of a ring with advances of 19 and 22 steps and three steps of skew, and the readout
+   must resolve advances up to 31 steps without history. Seeding from two consecutive words fails
+   for the same reason, because their advance is known only modulo 16 until the constant is.
+
+   The window is back at b 2 to 5 and 10 to 13, right for two steps of skew in either order. Two
+   steps are at least 10 ns at the fastest ring, against a clock-to-output delay of the extension
+   flip-flop and its buffer of well under one step. The first advance now comes at most 4 edges
+   after the first readable word at twice the master rate (128 phases, three values of tau, every
+   skew pair within two steps), and at most 17 edges in a sweep of 40 rates from 3 to 12 MHz over
+   the delay-line range (``seed_rate_sweep``, bound 20). A mutant that also seeds at b 0, 6, 8 or
+   14 fails the skew cases.
 
 Code search too costly
    Seven clock-generator runs at reltol 1e-3 took 1,001 to 1,137 CPU seconds per corner on the

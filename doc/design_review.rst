@@ -74,8 +74,9 @@ the item stands in ``signoff/pending``.
    * - minor
      - Polarity of D against the input.
      - minor
-     - D = A_n - A_p rises with inp - inn; the mismatch bench uses f_n - f_p.
-     - ``mismatch`` bench, row mismatch_monotonic
+     - D = A_n - A_p rises with inp - inn. The mismatch bench measures f_n - f_p in the analog
+       only, so it says nothing about the sign in the logic (R4-1).
+     - ``channel`` bench, row output_agreement (dout against a CIC2 of the rings' own counts)
    * - minor
      - An x on a d_cosim clock bridge counts as a second posedge.
      - minor
