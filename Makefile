@@ -69,13 +69,13 @@ build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice sc
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) scripts/core_png.py build/layout/core.gds doc/core_layout.png
 
-# LVS refuses ideal elements, so the estimated wire loads (cw_* and the c* loads) are left out,
-# and the top cells' commented subcircuit lines are restored
+# the schematic that LVS compares the drawn core with, with the top cells' commented subcircuit
+# lines restored
 LVS_CELLS := gm_half cm_bias ring
 build/lvs/core.spice: spice/core.spice $(addprefix build/netlist/,$(addsuffix .spice,$(LVS_CELLS)))
 	@mkdir -p $(@D)
 	{ cat spice/core.spice; for cell in $(LVS_CELLS); do \
-	  sed -E 's/^\*\*\.(subckt|ends)/.\1/' build/netlist/$$cell.spice | grep -v -E '^[cC]|^\.end$$'; \
+	  sed -E 's/^\*\*\.(subckt|ends)/.\1/' build/netlist/$$cell.spice | grep -v -E '^\.end$$'; \
 	done; } > $@
 
 # the logic builds on its own too, so a syntax slip shows before any simulation

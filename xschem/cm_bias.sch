@@ -73,9 +73,6 @@ C {devices/lab_pin.sym} 900 270 0 0 {name=l43 sig_type=std_logic lab=chain4}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l44 sig_type=std_logic lab=replica_source}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l45 sig_type=std_logic lab=vss}
 T {gm_half strip, 10 kOhm: five make 10 x 5 kOhm} 930 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} -300 460 0 0 {name=cw_replica_source m=1 value=10f}
-C {devices/lab_pin.sym} -300 430 0 0 {name=l46 sig_type=std_logic lab=replica_source}
-C {devices/lab_pin.sym} -300 490 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {vcm decoupling} 1300 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 100 0 0 {name=M6 W=3 L=10 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l48 sig_type=std_logic lab=vcm}
@@ -83,10 +80,6 @@ C {devices/lab_pin.sym} 1320 130 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 70 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 100 0 0 {name=l51 sig_type=std_logic lab=vdd}
 T {30 um2, about 0.3 pF: stiffens vcm against the release kick; the gates, not this, set the settling} 1340 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 460 0 0 {name=cw_vcm m=1 value=22f}
-C {devices/lab_pin.sym} 1300 430 0 0 {name=l52 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1300 490 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {route to both switches and the replica} 1330 450 0 0 0.2 0.2 {}
 T {Pseudo-resistors and reset switches} 2100 -520 0 0 0.25 0.25 {}
 T {The pfets below share one nwell tied to vcm, and the nfets one pwell tied to vcm inside a deep nwell on vdd. Their junctions on inp and inn then sit at zero bias and push no offset current into the gates.} 2100 -490 0 0 0.2 0.2 {}
 T {Each reset switch is an nfet with a pfet beside it. The nfet carries the low vcm of 0.45 V at 1.5 V, ss, -20 C, where a pfet stays subthreshold. The pfet carries the high vcm of about 0.83 V at 1.5 V, 85 C, where the nfet has only 0.67 V of gate drive and lets the gates lag vcm by over 1 mV at the release.} 2100 -460 0 0 0.2 0.2 {}
@@ -114,9 +107,6 @@ C {devices/lab_pin.sym} 2120 90 0 0 {name=l125 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l126 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2120 60 0 0 {name=l127 sig_type=std_logic lab=vcm}
 T {minimum: least junction and injection on the gate} 2140 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 -300 0 0 {name=cw_mid_p m=1 value=2f}
-C {devices/lab_pin.sym} 2700 -330 0 0 {name=l66 sig_type=std_logic lab=mid_p}
-C {devices/lab_pin.sym} 2700 -270 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2980 -300 0 0 {name=l68 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 3020 -270 0 0 {name=l69 sig_type=std_logic lab=mid_n}
@@ -141,9 +131,6 @@ C {devices/lab_pin.sym} 3020 90 0 0 {name=l129 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l130 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 3020 60 0 0 {name=l131 sig_type=std_logic lab=vcm}
 T {minimum: least junction and injection on the gate} 3040 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 -300 0 0 {name=cw_mid_n m=1 value=2f}
-C {devices/lab_pin.sym} 3600 -330 0 0 {name=l80 sig_type=std_logic lab=mid_n}
-C {devices/lab_pin.sym} 3600 -270 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M16 W=0.63 L=0.15 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l82 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 2120 170 0 0 {name=l83 sig_type=std_logic lab=vcm}
@@ -163,10 +150,6 @@ C {devices/lab_pin.sym} 2120 670 0 0 {name=l91 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 2120 730 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 700 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {minimum: drives two small gates} 2140 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 600 0 0 {name=cw_reset m=1 value=4f}
-C {devices/lab_pin.sym} 2500 570 0 0 {name=l94 sig_type=std_logic lab=reset}
-C {devices/lab_pin.sym} 2500 630 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {route to both switches} 2530 590 0 0 0.2 0.2 {}
 T {Pull-down of vcm during reset} -300 600 0 0 0.25 0.25 {}
 T {The replica sinks only 4 uA, so gates that start high would hold vcm up for microseconds. This pull-down acts only when vcm sits some 40 to 100 mV above its rest, and it is off at rest, so it sets no part of vcm.} -300 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 760 0 0 {name=M17 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -205,10 +188,3 @@ C {devices/lab_pin.sym} 920 730 0 0 {name=l117 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 920 790 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 760 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {W=2: tens of uA, drains 4 pC of gate charge in well under 1 us} 940 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 760 0 0 {name=cw_sense m=1 value=3f}
-C {devices/lab_pin.sym} 1500 730 0 0 {name=l120 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1500 790 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 960 0 0 {name=cw_pull m=1 value=3f}
-C {devices/lab_pin.sym} 1500 930 0 0 {name=l122 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1500 990 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {Wire loads: 2 fF for a net inside one cell plus 0.1 fF per um of estimated route} -600 1200 0 0 0.2 0.2 {}

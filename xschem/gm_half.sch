@@ -70,9 +70,4 @@ C {devices/lab_pin.sym} 200 70 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l49 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {two 10 kOhm strips in parallel: 5 kOhm, W=1.41 for matching} 260 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 260 0 0 {name=cw_source m=1 value=12f}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l51 sig_type=std_logic lab=source}
-C {devices/lab_pin.sym} 0 290 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {route across the unit array} 30 250 0 0 0.2 0.2 {}
-T {Wire loads: 2 fF for a net inside one cell plus 0.1 fF per um of estimated route} -400 360 0 0 0.2 0.2 {}
 T {vss only biases the substrate under the poly strips} -400 390 0 0 0.2 0.2 {}

@@ -87,57 +87,3 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {ripple cap, 3 x 100 um2, about 2 pF: LVT stays inverted at a 0.45 V top} 40 840 0 0 0.2 0.2 {}
-T {Wire load estimate: 2 fF for a net inside one cell plus 0.1 fF per um of estimated route} -400 1000 0 0 0.25 0.25 {}
-T {ring nodes: about 60 um to stages k+1, k+2 and the level shifter} -400 1030 0 0 0.2 0.2 {}
-T {top: about 300 um along the ring} -400 1055 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1150 0 0 {name=cw_p0 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1120 0 1 {name=l69 sig_type=std_logic lab=p[0]}
-C {devices/lab_pin.sym} 400 1180 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 460 1150 0 0 {name=cw_n0 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 1120 0 1 {name=l71 sig_type=std_logic lab=n[0]}
-C {devices/lab_pin.sym} 460 1180 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 520 1150 0 0 {name=cw_p1 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1120 0 1 {name=l73 sig_type=std_logic lab=p[1]}
-C {devices/lab_pin.sym} 520 1180 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 580 1150 0 0 {name=cw_n1 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 580 1120 0 1 {name=l75 sig_type=std_logic lab=n[1]}
-C {devices/lab_pin.sym} 580 1180 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 640 1150 0 0 {name=cw_p2 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 1120 0 1 {name=l77 sig_type=std_logic lab=p[2]}
-C {devices/lab_pin.sym} 640 1180 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 1150 0 0 {name=cw_n2 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 1120 0 1 {name=l79 sig_type=std_logic lab=n[2]}
-C {devices/lab_pin.sym} 700 1180 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 760 1150 0 0 {name=cw_p3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 760 1120 0 1 {name=l81 sig_type=std_logic lab=p[3]}
-C {devices/lab_pin.sym} 760 1180 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 820 1150 0 0 {name=cw_n3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 1120 0 1 {name=l83 sig_type=std_logic lab=n[3]}
-C {devices/lab_pin.sym} 820 1180 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 880 1150 0 0 {name=cw_p4 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 880 1120 0 1 {name=l85 sig_type=std_logic lab=p[4]}
-C {devices/lab_pin.sym} 880 1180 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 940 1150 0 0 {name=cw_n4 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 940 1120 0 1 {name=l87 sig_type=std_logic lab=n[4]}
-C {devices/lab_pin.sym} 940 1180 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1000 1150 0 0 {name=cw_p5 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 1120 0 1 {name=l89 sig_type=std_logic lab=p[5]}
-C {devices/lab_pin.sym} 1000 1180 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1060 1150 0 0 {name=cw_n5 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 1120 0 1 {name=l91 sig_type=std_logic lab=n[5]}
-C {devices/lab_pin.sym} 1060 1180 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1120 1150 0 0 {name=cw_p6 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 1120 0 1 {name=l93 sig_type=std_logic lab=p[6]}
-C {devices/lab_pin.sym} 1120 1180 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1180 1150 0 0 {name=cw_n6 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1180 1120 0 1 {name=l95 sig_type=std_logic lab=n[6]}
-C {devices/lab_pin.sym} 1180 1180 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1240 1150 0 0 {name=cw_p7 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1240 1120 0 1 {name=l97 sig_type=std_logic lab=p[7]}
-C {devices/lab_pin.sym} 1240 1180 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1300 1150 0 0 {name=cw_n7 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 1120 0 1 {name=l99 sig_type=std_logic lab=n[7]}
-C {devices/lab_pin.sym} 1300 1180 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 1150 0 0 {name=cw_top m=1 value=32f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1120 0 1 {name=l101 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 200 1180 0 1 {name=l102 sig_type=std_logic lab=vss}

@@ -67,9 +67,16 @@ cap = "high"
 include = ["build/kit/std_cells.spice"]
 
 [library]
-cells = ["gm_half", "cm_bias", "ring", "level_shifter", "gray_encoder", "sampler",
-         "delay_buffer", "idac", "delay_line", "xor_tree"]
+cells = ["level_shifter", "gray_encoder", "sampler", "delay_buffer", "idac", "delay_line", "xor_tree"]
 schematic = "build/netlist/{cell}.spice"
+
+# the drawn core, extracted and merged, as in signoff/pintail.toml
+[[cell]]
+name = "core"
+layout = "build/layout/core.gds"
+schematic = "build/lvs/core.spice"
+parasitics = "c"
+extracted = "build/extracted/core_merged.spice"
 
 [[bench]]
 name = "startup"
