@@ -18,7 +18,7 @@ PERIOD = 1 / 3.072e6
 FULL_SCALE = 0.25            # peak differential at the pins
 MEMS_FARAD = 1e-12           # bench model of each MEMS half
 INPUT_DIVIDER = 1.54         # MEMS source over pin amplitude, from the curve bench's pin span
-SETTLE = 2.2e-6              # supply ramp and bias settling before rst_n may rise
+SETTLE = 2.5e-6              # supply ramp and bias settling before rst_n may rise
 MCLK_START = 1.2e-6
 RELEASE_AFTER_EDGE = 30e-9   # rst_n rises this long after the edge that opens the long gap
 PERIODS = int(os.environ.get("CHANNEL_PERIODS", "100"))
@@ -444,9 +444,13 @@ def toggle_checks(vectors, vdd, release):
     it unflipped at a clean clock edge; the decoder reads either as a 16-step error, so any such
     event voids the run.
     """
+    # A clock edge that meets the reset release toggles its flip-flop late, by the recovery
+    # race; that is the circuit, not the simulator, so neither count starts before the release
+    # has ended.
     time, spurious, missed = vectors["time"], 0, 0
     for output, clock in EXTENSIONS:
-        found = toggles.spurious(time, vectors[f"v({clock})"], vectors[f"v({output})"], vdd / 2, TOGGLE_WINDOW)
+        found = toggles.spurious(time, vectors[f"v({clock})"], vectors[f"v({output})"], vdd / 2, TOGGLE_WINDOW,
+                                 after=release + 20e-9)
         lost = toggles.missed(time, vectors[f"v({clock})"], vectors[f"v({output})"], vdd / 2, TOGGLE_WINDOW,
                               after=release + 20e-9)
         for instant in found[:3]:

@@ -22,8 +22,8 @@ def _checked(time, clock, output):
     return time, clock, output
 
 
-def spurious(time, clock, output, threshold, window=2e-9):
-    """Times of output toggles that follow no rising clock edge by at most window.
+def spurious(time, clock, output, threshold, window=2e-9, after=0.0):
+    """Times of output toggles after 'after' that follow no rising clock edge by at most window.
 
     Both edges of the output count as toggles. A toggle follows a clock edge that crossed in the
     same time step or an earlier one, because the order of two crossings inside one step is only
@@ -34,7 +34,7 @@ def spurious(time, clock, output, threshold, window=2e-9):
     toggles, toggle_steps = _crossings(time, output, threshold, both=True)
     before = np.searchsorted(edge_steps, toggle_steps, side="right") - 1
     lag = np.where(before >= 0, toggles - edges[np.maximum(before, 0)], np.inf)
-    return toggles[lag > window]
+    return toggles[(toggles > after) & (lag > window)]
 
 
 def missed(time, clock, output, threshold, window=2e-9, after=0.0):

@@ -32,6 +32,12 @@ def test_toggle_without_edge_and_late_toggle_are_found():
     assert found == pytest.approx([45e-9, 63.5e-9], abs=0.1e-9)
 
 
+def test_late_toggle_before_after_is_not_judged():
+    output = toggle(TIME, [23.5e-9, 63.5e-9])
+    found = toggles.spurious(TIME, CLOCK, output, 0.9, after=40e-9)
+    assert found == pytest.approx([63.5e-9], abs=0.1e-9)
+
+
 def test_toggle_just_before_its_edge_is_spurious():
     output = toggle(TIME, [19.7e-9])
     assert toggles.spurious(TIME, CLOCK, output, 0.9) == pytest.approx([19.7e-9], abs=0.1e-9)
