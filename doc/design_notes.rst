@@ -525,9 +525,10 @@ Power bench without an operating point
    signoff renames only probes of a listed cell placed in the deck itself. The expression then
    left a floating node and the operating point failed at slow and fast. A deck that placed the
    channel's blocks at its own top level ran (226.5 uW at tt on the extracted core, 230.12 uW on
-   the schematic), but it repeated the body of ``channel.spice``. With the benches back on the
-   schematic the power deck is unchanged; the probe has to be solved without that copy when the
-   extracted core returns.
+   the schematic), but it repeated the body of ``channel.spice``. Since every bench now takes the
+   extracted core, the deck probes vcm by the name that the extraction gives it,
+   ``xchannel.xcore.xbias_vcm``, and places the channel as before. It read 226.06 uW at tt on the
+   merged extraction (``signoff sim``).
 
 Planted ring fault on the layout
    With the core extracted, a patch to the ring stage's schematic no longer reaches the benches.
@@ -537,9 +538,15 @@ Planted ring fault on the layout
    names only the nets labelled in the top cell, so the startup deck's probe of vcm found
    nothing. The core now labels vcm in its top cell as ``xbias_vcm``, the name that the matched
    extraction gives it. With the patch the rings ran at 2.27 MHz at tt, below the wanted band,
-   and the startup bench counted no ring running (``signoff sim`` on a patched copy). The
-   benches went back to the schematic (below), so the schematic patch is the planted fault again,
-   and the layout patch returns with the extracted core.
+   and the startup bench counted no ring running (``signoff sim`` on a patched copy).
+
+   With the merged extraction in the benches, the layout patch alone no longer builds:
+   ``signoff extract`` writes no netlist for a layout that does not match its schematic, so the
+   merge step has nothing to merge. A layout that disagrees with its schematic is caught by LVS in
+   any case, as ``core_crossed_finger`` shows. The planted ring fault is now the same slip in the
+   ring stage's schematic and in ``layout/ring.tcl`` together, a miswiring carried from the
+   schematic into the drawing. LVS matches it, the merged netlist differs from the clean one in
+   16 nfet gates, and only a simulation can see it.
 
 Extracted core too slow for CI
    The first local ``.ci/run`` with the extracted core in every bench (revision 0108e0a) was
@@ -588,3 +595,76 @@ Step limit with the extracted cells
    slices. At tt the slice decoded within 1 LSB with no flip-flop event in 1,226 CPU seconds, but
    at fast the extension flip-flops toggled three times with no clock edge. The channel keeps its
    0.25 ns limit.
+
+Parallel fingers merged
+   ``make merged`` takes Magic's extraction of the core (``signoff extract signoff/core.toml
+   core``) and writes each group of parallel fingers (same model, gate, bulk, w and l, the same
+   drain and source in either order) as one device with m = mult = N, with each side's junction
+   area and perimeter summed over the group and divided by N. Magic's own ``ext2spice merge``
+   keeps the first finger's junctions and writes no mult, and the kit divides its mismatch sigma
+   by sqrt(l w mult), so both are needed. The core goes from 509 devices to 227 with all 436
+   capacitors and the same junction totals. On the startup bench at tt the merged core took 203
+   CPU seconds against 248 unmerged, with both rings at 5.337 MHz in both (``signoff sim``).
+
+   The noise post found the input units of a flat core by counting device lines and demanded 20.
+   The merged netlist holds each half's ten units as one line with m = 10, so it would have found
+   two. It now counts by m. Input noise at tt read 2.66 uV on the merged and on the unmerged
+   extraction, with the same pfet (1.996 uV) and resistor (1.758 uV) terms.
+
+Noise operating point
+   In a local CI run on the schematic the noise bench's operating point at fast converged only by
+   ngspice's transient fallback, which leaves the rings at some instant of their oscillation while
+   .noise linearizes the core. On the merged extraction the operating point converges by dynamic
+   gmin stepping at tt, slow and fast, and the input noise reads 2.66, 2.386 and 2.883 uV, against
+   2.66, 2.38 and 2.89 uV on the schematic (``signoff sim``), so no nodeset is needed.
+
+Ring fault passed the startup bench at fast
+   The startup bench counted a ring as running when its frequency lay between 3 and 9 MHz. With
+   the feed-forward nfet miswired, the rings run at 2.27 MHz at tt and stop at slow, but at fast
+   they run at 3.69 MHz, inside that band, while a clean ring rests at 4.22 MHz at slow, so no
+   band separates the two. Phase order does not help either, because the faulty ring passes its
+   sixteen states in the same order. What does separate them is the evenness of the steps: with
+   one side of every stage switching unlike the other, the spacings between consecutive steps of
+   the faulty ring range from 12.0 to 46.6 ns at tt and from 12.0 to 21.5 ns at fast, while a
+   clean ring's spacings differ by 3% at most. The bench now also requires the longest step
+   spacing over the shortest to be at most 1.35. Clean rings read 1.016, 1.029 and 1.013 (tt,
+   slow, fast) and the faulty ones 3.89 and 1.79 (tt, fast), so the bound has a margin of 1.31
+   on the clean side and 1.32 on the faulty side (``signoff sim`` on the clean tree and on a
+   patched copy).
+
+Output never checked
+   The channel bench judged the decoders' advances but never read dout, so a swapped sign of D
+   or a lost differentiator in the CIC passed every test. The bench now runs a bit-true model of
+   the CIC2 by 8 over the difference of the two rings' own step counts, with the logic's valid
+   flags and frame markers from its log, and compares dout with it at every strobe. One LSB of
+   running n - p count error moves dout by up to 16 codes, which is the bound (row
+   output_agreement). The same model run on the logic's own advances must give dout exactly, and
+   the bench prints how many strobes differ. On 6-period slices at code 9 (tt) and 10 (slow) the
+   largest difference was 2 and 8 codes with no strobe differing from the logic. With the sign of
+   D swapped in a copy of the logic the tt slice read 244 codes, and with the last differentiator
+   dropped 187 codes, so both fail the row.
+
+Settle before release
+   Each channel segment ramped its supply and settled for 3 us before the release, about a
+   quarter of its length. The settle is now 2.5 us. At slow, vcm still drifts by 0.5 mV between
+   2.4 and 3.0 us after the start of the supply ramp, and the floating gates do not follow it
+   after the release, so the settle can't be much shorter. On 6-period slices, gate offsets
+   before the stimulus read +0.43 / +0.71 mV (tt / slow) with 3 us and -0.17 / +1.04 mV with
+   2.2 us, rest frequencies moved by 0.15% with the common-mode offset, and the run CPU fell from
+   1,150 / 1,029 to 986 / 905 seconds. 2.5 us keeps the worst offset that the vcm drift implies
+   near 1.3 mV against the bench's 2 mV limit.
+
+Toggle at the reset release
+   The 3 us slice at slow was voided by two extension toggles that followed no clock edge within
+   2 ns. Both came about 2 ns after their clock edge, which rose while rst_n was still rising, so
+   the flip-flop toggled late by the recovery race. That is the circuit, not the simulator, and the
+   decoder learns its constant after the release in any case. The toggle checks now start 20 ns
+   after the release, as the missed-edge check already did, and the same record then reads no
+   event.
+
+Looser clock-generator runs rejected
+   The clock-generator runs of the code search and of code_hold take about a seventh of CI. At
+   reltol 5e-3 every code from 4 to 11 passed or failed as at the default at tt and fast, but at
+   slow code 7 at 1.8 V, 27 C passed where it fails at the default, which would move the code
+   that code_hold chooses from 10 to 9. On passing codes the shortest pulse also moved by up to
+   1.9 ns and the largest gap by up to 4.0 ns. The runs keep the default tolerance.

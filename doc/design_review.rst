@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked
 concrete cases through it by hand (edge timing, headroom, budgets, logic sequences) and reported
-only faults they could show. A second reading of the plan added four cases (R2-1 to R2-4), and a
-reading of the first cut's netlists and waveforms added five more (R3-1 to R3-5). Each finding
+only faults they could show. A second reading of the plan added four cases (R2-1 to R2-4), a
+reading of the first cut's netlists and waveforms added five more (R3-1 to R3-5), and a reading of
+the drawn core with the channel met at three corners, with measurements on slices and on the
+merged extraction, added twelve (R4-1 to R4-12). Each finding
 below names the test or run that covers it; "open" means the covering part is not built yet and
 the item stands in ``signoff/pending``.
 
@@ -226,3 +228,97 @@ the item stands in ``signoff/pending``.
        take the raw rst_n, so the first word the decoder reads was captured after the release.
      - reset cases of ``make decoder-tests``, including a release 30 ns after a sampling edge in
        the long gap
+   * - R4-1
+     - The channel bench logs dout but judges only the decoders' advances, so a swapped sign of D
+       or a comb turned into an adder passes every test.
+     - serious
+     - The bench runs a bit-true CIC2 by 8 over the difference of the rings' own step counts,
+       aligned by the logged frame markers, and compares dout at every strobe against a bound of
+       16 codes (one LSB of running count error). Both slips, tried on a copy of the logic, read
+       244 and 187 codes on a slice.
+     - ``channel`` bench, row output_agreement at every corner; ``tests/test_cic.py`` and
+       ``tests/test_output_check.py``
+   * - R4-2
+     - The planted ring fault runs at 3.97 MHz at fast, inside the 3 to 9 MHz band of the
+       startup bench, so the row is met under the fault.
+     - serious
+     - A ring counts as running only when its frequency is in the band and its longest step
+       spacing over its shortest is at most 1.35 (clean 1.013 to 1.029, faulty 1.79 and 3.89).
+     - row startup under the fault ``ring_feedforward_miswired`` at every corner;
+       ``tests/test_ring_symmetry.py``
+   * - R4-3
+     - The headroom printout of the input units that the plan names does not exist.
+     - moderate
+     - The curve bench saves the transconductor's source nodes and prints the smallest input-unit
+       margin over the curve.
+     - ``curve`` bench figure unit_margin_mv at every corner
+   * - R4-4
+     - Code agreement is taken against the ring count one fitted readout delay before each edge,
+       and the README does not say so.
+     - moderate
+     - The README states it with the error at the edge beside the judged figure, and the bench
+       prints the smallest and largest readout delay of the run.
+     - ``channel`` bench figures readout_delay_min_ns and readout_delay_max_ns
+   * - R4-5
+     - At slow two readout transitions of one ring came within 4.3 ns, because the level
+       shifter falls about 6 ns slower than it rises.
+     - moderate
+     - The curve bench prints the closest spacing of consecutive readout transitions of a ring.
+       The shifter is to be balanced with the second channel (open item level_shifter_delay).
+     - ``curve`` bench figure readout_min_spacing_ns at every corner
+   * - R4-6
+     - At exactly twice the master rate 17 to 24% of ring phases never bring a sampled position
+       into the seed set {3, 4, 11, 12}, so the channel can stay silent after reset.
+     - minor
+     - The seed window is b 2 to 5 and 10 to 13, right for two steps of skew in either order. The
+       first advance comes at most 4 edges after the first word at that rate, and at most 17 in a
+       sweep from 3 to 12 MHz. No window with three steps of margin can close the hole.
+     - cases ``seed_twice_master`` and ``seed_rate_sweep`` of ``make decoder-tests``; ``channel``
+       bench figure edges_to_first_valid
+   * - R4-7
+     - The channel's cost is its 0.25 ns step limit, which forces at least 92% of its time points.
+       Each segment's supply ramp and settle costs about a quarter of its run.
+     - measured
+     - The step limit stays. The settle before release is 2.5 us instead of 3 us, as far as the
+       vcm drift at slow and the 2 mV gate check allow.
+     - the CPU table of the README
+   * - R4-8
+     - Magic lists every finger as a device, which doubles the cost of the extracted core.
+     - measured
+     - ``make merged`` writes each parallel group as one device with m = mult = N and its junctions
+       summed, and every bench takes that netlist through the core's ``extracted`` key.
+     - signoff's pex check on the merged netlist and every bench; ``tests/test_merge_fingers.py``
+   * - R4-9
+     - The noise post counts input units by device lines, so the merged core would show 2 of 20.
+     - serious
+     - Units count by m. Merged and unmerged extractions gave the same 2.66 uV at tt.
+     - row input_noise at every corner; ``tests/test_noise_select.py``
+   * - R4-10
+     - Two 50-period segments would stretch CI's longest path past the bench's own limit.
+     - serious
+     - Four segments of 25 periods stay.
+     - the longest run in the CPU table of the README
+   * - R4-11
+     - Wall time moved 16% between two CI runs, so it can't rank cuts of 5%.
+     - serious
+     - CI prints the CPU of every ngspice run by bench and corner, sampled from /proc, besides
+       its wall time and total CPU.
+     - the CPU table of the README
+   * - R4-12
+     - Three short slices hold about 180 extension-clock edges, which only bounds the false-toggle
+       rate below 1.7% an edge.
+     - moderate
+     - The channel keeps its 0.25 ns step limit, which has clean CI runs behind it.
+     - spurious_toggles at every corner
+   * - R4 minor
+     - README figures from another netlist; power deck's code 16 unexplained; two open items of
+       the design notes missing from the open items; ``patch`` neither installed nor checked;
+       numpy not pinned; a stale expected value in the HD3 test; an A-weighting test that passes
+       with the weighting on amplitude; the decoder-case script does not count the cases; the
+       noise bench's operating point at fast reached only by the transient fallback.
+     - minor
+     - Figures renamed by run; code 16 stated as conservative; open items pseudo_resistance and
+       level_shifter_delay; ``.ci/run`` installs and checks ``patch``; numpy 2.4.6 and pytest
+       9.2.0 pinned; tests with their own known answers; the case count checked; the operating
+       point converges by gmin stepping on the merged core.
+     - ``make test``; ``noise`` bench logs
