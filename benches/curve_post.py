@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Transfer curve of the core: ring frequencies over DC input, HD3 at -6 dBFS."""
+"""Transfer curve of the core: ring frequencies over DC input, HD3 at -6 dBFS, input-unit headroom
+and the readout's closest transitions."""
 import numpy as np
 
 import common
 from common import ROOT  # noqa: F401
-from scripts import phase_count
+from scripts import curve_figures, phase_count
 from scripts.hd3 import hd3_dbc
 
 START, LENGTH, COUNT, SETTLE = 3.5e-6, 1.3e-6, 13, 0.3e-6
 FULL_SCALE = 0.25
+BIAS_TOLERANCE = 2e-3
 
 
 def main():
@@ -37,6 +39,46 @@ def main():
     print(f"swing_pct = {100 * (outputs[-1] - outputs[0]) / 2 / (rings[middle][0] + rings[middle][1]):.2f}")
     print(f"shifter_lost_crossings = {lost}")
     print(f"hd3_dbc = {hd3_dbc(inputs, outputs, FULL_SCALE / 2):.2f}")
+
+    margin, half, step = curve_figures.smallest_margin(unit_margins(vectors))
+    print(f"unit margin is least on the {half} half at step {step}, {inputs[step] * 1e3:.1f} mV at the pins")
+    print(f"unit_margin_step = {step}")
+    print(f"unit_margin_mv = {margin * 1e3:.1f}")
+
+    spacing, ring = curve_figures.closest_ring(readout_spacings(vectors, vdd))
+    print(f"readout transitions come closest on ring {ring}")
+    print(f"readout_min_spacing_ns = {spacing * 1e9:.2f}")
+
+
+def unit_margins(vectors):
+    """Margin of the input units of each half at each step, from the replica sweeps of the deck."""
+    time = vectors["time"]
+    margins = {"p": [], "n": []}
+    for step, (start, stop) in enumerate(common.segments(START, LENGTH, COUNT, SETTLE)):
+        replica = common.waveforms(f"replica_{step}.raw")
+        inside = (time >= start) & (time <= stop)
+        for half, gate in (("p", "inp"), ("n", "inn")):
+            measured = {"v(unit_bulk)": curve_figures.time_mean(time, vectors["v(vdd)"], start, stop),
+                        f"v(unit_{half}_gate)": curve_figures.time_mean(time, vectors[f"v({gate})"], start, stop),
+                        f"v(unit_{half}_source)": curve_figures.time_mean(time, vectors[f"v(source_{half})"], start, stop)}
+            curve_figures.check_bias(replica, measured, BIAS_TOLERANCE)
+            top = vectors[f"v(top_{half})"]
+            # The reference is the saturated current, on the line through the unit's currents at its mean top and at 0 V.
+            margins[half].append(curve_figures.unit_margin(replica[f"v(unit_{half}_top)"], -replica[f"i(eunit_{half})"],
+                                                           curve_figures.time_mean(time, top, start, stop), float(np.max(top[inside]))))
+    return margins
+
+
+def readout_spacings(vectors, vdd):
+    """Closest spacing of consecutive level-shifter transitions of each ring, after the first settle."""
+    windows = common.segments(START, LENGTH, COUNT, SETTLE)
+    start, stop = windows[0][0], windows[-1][1]
+    spacings = {}
+    for ring in ("p", "n"):
+        outputs = [vectors[f"v(t{ring}{k})"] for k in range(8)]
+        times = curve_figures.transitions(vectors["time"], outputs, vdd / 2, start, stop, vdd / 10)
+        spacings[ring] = curve_figures.closest_spacing(times)
+    return spacings
 
 
 if __name__ == "__main__":

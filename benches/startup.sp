@@ -1,6 +1,5 @@
 * startup: supply ramp with rst_n low, then both rings and the extension's reset state
 .param release=3u
-.include ../spice/core.spice
 .include ../spice/readout.spice
 .include fixture_supply.spice
 .include loads_readout.spice
