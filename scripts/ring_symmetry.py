@@ -2,8 +2,7 @@
 import numpy as np
 
 from . import phase_count
-
-STEPS_PER_CYCLE = 16
+from .frequency import STEPS_PER_CYCLE, whole_cycles
 
 
 def step_spacings(time, pairs, start, stop, hysteresis=0.05):
@@ -11,16 +10,10 @@ def step_spacings(time, pairs, start, stop, hysteresis=0.05):
 
     A window with less than one whole cycle of steps raises: the ring has no spacing to judge.
     """
-    time = np.asarray(time, float)
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 4:
-        raise phase_count.PhaseError(f"no samples between {start} and {stop}")
-    steps = phase_count.step_times(time[window], [(np.asarray(p)[window], np.asarray(n)[window]) for p, n in pairs],
-                                   hysteresis)
-    cycles = (len(steps) - 1) // STEPS_PER_CYCLE
-    if cycles < 1:
-        raise phase_count.PhaseError(f"{len(steps)} steps between {start} and {stop}, less than one cycle")
-    return np.diff(steps[:STEPS_PER_CYCLE * cycles + 1])
+    steps = whole_cycles(time, pairs, start, stop, hysteresis)
+    if steps.size == 0:
+        raise phase_count.PhaseError(f"less than one cycle of steps between {start} and {stop}")
+    return np.diff(steps)
 
 
 def step_spread(spacings):
