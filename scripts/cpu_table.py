@@ -2,6 +2,7 @@
 """CPU seconds of every ngspice run, by configuration, bench and corner."""
 import csv
 import os
+import re
 import sys
 import time
 from collections import defaultdict
@@ -53,7 +54,7 @@ def watch(log):
 def run_key(folder):
     """(configuration, bench, corner) of a run folder under build/signoff, else the folder itself.
 
-    A fault's runs are kept apart under its name.
+    A fault's runs are kept apart under its name, and mismatch samples count under their corner.
     """
     parts = Path(folder).parts
     inside = [k for k in range(len(parts) - 1) if parts[k:k + 2] == ("build", "signoff")]
@@ -65,7 +66,7 @@ def run_key(folder):
         configuration = rest[0] if at == 1 else "/".join(rest[:at])
         if len(rest) < at + 3:
             raise TableError(f"run folder {folder} names no bench and corner")
-        return (configuration, rest[at + 1], rest[at + 2])
+        return (configuration, rest[at + 1], re.sub(r"_sample_\d+$", "", rest[at + 2]))
     return ("/".join(rest[:-1]) or rest[0], rest[-1], "")
 
 

@@ -24,6 +24,7 @@ def test_processes_read_from_proc(tmp_path):
 @pytest.mark.parametrize("folder, key", [
     ("/ci/build/signoff/pintail/spec/channel/tt/plus", ("pintail", "channel", "tt")),
     ("/ci/build/signoff/pintail/spec/mismatch/slow/7", ("pintail", "mismatch", "slow")),
+    ("/ci/build/signoff/pintail/spec/mismatch/slow_sample_12", ("pintail", "mismatch", "slow")),
     ("/ci/build/signoff/pintail/faults/ring/spec/startup/fast", ("pintail/faults/ring", "startup", "fast")),
     ("/tmp/elsewhere", ("/tmp/elsewhere", "", "")),
 ])
