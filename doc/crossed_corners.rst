@@ -484,3 +484,34 @@ The noise, power, mismatch and channel benches were not run at any crossing, and
 code_hold were not run again with the fixes. code_hold was not
 run at ff_1v5_hot, ff_highrc, ss_1v98_cold and ss_lowrc (see above), and code_search only at
 sf_1v5_cold. The sampler's function is judged above by our own deck alone.
+
+On the drawn core
+-----------------
+
+Every run above simulated the core's schematic. Since then ``tests/cases/crossed.toml`` and
+``signoff/crossed.toml`` take the drawn core's merged extraction, as the locked corners do, and
+the crossings above were not run again on it except the two rows that CI runs. In the local
+``.ci/run`` of revision ec1065a they read:
+
+.. list-table:: Curve bench on the extracted core
+   :header-rows: 1
+
+   * - Crossing
+     - Lost level-shifter crossings
+     - HD3 (dBc)
+     - Gate offset (mV)
+     - Unit headroom (mV)
+     - Closest readout transitions (ns)
+   * - fs_1v5_cold
+     - 0
+     - -78.18
+     - -0.03
+     - 282.9
+     - 4.18
+   * - fs_1v5_hot
+     - 0
+     - -73.29
+     - -0.42
+     - 311.2
+     - 5.81
+

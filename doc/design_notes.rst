@@ -604,7 +604,10 @@ Parallel fingers merged
    keeps the first finger's junctions and writes no mult, and the kit divides its mismatch sigma
    by sqrt(l w mult), so both are needed. The core goes from 509 devices to 227 with all 436
    capacitors and the same junction totals. On the startup bench at tt the merged core took 203
-   CPU seconds against 248 unmerged, with both rings at 5.337 MHz in both (``signoff sim``).
+   CPU seconds against 248 unmerged, with both rings at 5.337 MHz in both (``signoff sim``). In
+   the local ``.ci/run`` of ec1065a the channel bench took 9,486 / 8,688 / 9,481 CPU seconds (tt
+   / slow / fast) on the merged core with a 2.5 us settle, against 10,502 / 9,452 / 11,011 on the
+   schematic with a 3 us settle in that of b19d84f.
 
    The noise post found the input units of a flat core by counting device lines and demanded 20.
    The merged netlist holds each half's ten units as one line with m = 10, so it would have found
@@ -652,7 +655,8 @@ Settle before release
    before the stimulus read +0.43 / +0.71 mV (tt / slow) with 3 us and -0.17 / +1.04 mV with
    2.2 us, rest frequencies moved by 0.15% with the common-mode offset, and the run CPU fell from
    1,150 / 1,029 to 986 / 905 seconds. 2.5 us keeps the worst offset that the vcm drift implies
-   near 1.3 mV against the bench's 2 mV limit.
+   near 1.3 mV against the bench's 2 mV limit. In the local ``.ci/run`` of ec1065a the gates sat
+   0.24 / 0.78 / -0.04 mV off vcm before the stimulus (tt / slow / fast).
 
 Toggle at the reset release
    The 3 us slice at slow was voided by two extension toggles that followed no clock edge within

@@ -19,70 +19,99 @@ CIC2 by 8 back to 3.072 MHz.
 
 The decoder reads each ring's cycle parity from ext_f (toggled by stage 7's complement) for
 positions 4 to 11 and from ext_r xor g3 elsewhere, so neither flip-flop is read within four steps
-of its own toggle. It learns the constant between the two once after reset and keeps no history
-of earlier advances.
+of its own toggle. It learns the constant between the two once after reset, from the first word
+at positions 2 to 5 or 10 to 13, and keeps no history of earlier advances. A ring at exactly
+twice the master rate gives its first advance at most 4 edges after the first word, and a ring
+anywhere from 3 to 12 MHz within 20 (directed cases of `make decoder-tests`).
 
 ## Results
 
-The benches of `signoff/pintail.toml` and `signoff/crossed.toml` simulate the schematics
-(estimated wire loads, and the kit's standard cells as extracted from their layouts). The
-schematic column gives the figures of the local `.ci/run` on a clean clone of revision b19d84f on
-2026-12-20, whose circuits are those of this revision; since then the mismatch bench runs at
-reltol 5e-3 and the code search starts from other codes (doc/design_notes.rst, "Extracted core too slow for CI"). The extracted column
-gives the same benches on the drawn core's C-only extraction, run outside CI: the curve, noise
-and mismatch benches (five samples) of a local CI run of revision cb1beca and the crossed corners
-of one of revision 0108e0a, both on this layout and both stopped before their end, and `signoff
-sim` runs of startup and power on the first drawing of the gate wiring (see "Drawn core").
-Corners: tt is typical, 1.8 V, 27 C; slow is ss, 1.5 V, -20 C, resistors and capacitors high;
-fast is ff, 1.98 V, 85 C, low.
+Every bench of `signoff/pintail.toml` and `signoff/crossed.toml` simulates the drawn core as
+Magic extracts it from `layout/core.tcl` (C only), with each group of parallel fingers merged into
+one device with m = mult = N (`make merged`). The other blocks are schematics with estimated wire
+loads, and the kit's standard cells come extracted from the kit's layouts. signoff labels such
+rows "met on the schematic" because those other blocks are schematics. The extracted column
+gives the local `.ci/run` on a clean clone of revision ec1065a on 2026-12-21 (SIGNOFF OPEN on
+`signoff/pintail.toml` with only the model, logic and flow rows open, SIGNOFF PASS on the other
+two). The schematic column keeps the local `.ci/run` of revision b19d84f on 2026-12-20, whose
+benches simulated the core's schematic. Corners: tt is typical, 1.8 V, 27 C; slow is ss, 1.5 V,
+-20 C, resistors and capacitors high; fast is ff, 1.98 V, 85 C, low.
 
-| Row | Limit | Schematic, tt / slow / fast | Extracted core, tt / slow / fast | Bench |
+| Row | Limit | Extracted core, tt / slow / fast | Schematic, tt / slow / fast | Bench |
 |---|---|---|---|---|
-| function_typical, code_agreement | at most 1 LSB | 1.000 / 1.000 / 1.000 LSB | not run | channel, 100 master periods in four segments |
-| missed_cycles | 0 cycles | 0 / 0 / 0 | not run | channel |
-| hd3 at -6 dBFS | at most -60 dBc | -73.3 / -69.9 / -73.3 dBc | -73.06 / -70.01 / -73.41 dBc | curve |
+| function_typical, code_agreement | at most 1 LSB | 1.000 / 1.000 / 1.000 LSB | 1.000 / 1.000 / 1.000 LSB | channel, 100 master periods in four segments |
+| missed_cycles | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | channel |
+| output_agreement (own row) | at most 16 codes | 7 / 7 / 3 codes | not built | channel |
+| hd3 at -6 dBFS | at most -60 dBc | -73.01 / -70.04 / -73.33 dBc | -73.3 / -69.9 / -73.3 dBc | curve |
 | shifter_crossings (own row) | 0 lost crossings | 0 / 0 / 0 | 0 / 0 / 0 | curve |
-| input_noise, A-weighted, GM and degeneration | at most 12 uVrms | 2.66 / 2.38 / 2.89 uV | 2.66 / 2.39 / 2.88 uV | noise (.noise estimate) |
+| input_noise, A-weighted, GM and degeneration | at most 12 uVrms | 2.660 / 2.386 / 2.883 uV | 2.66 / 2.38 / 2.89 uV | noise (.noise estimate) |
 | startup | 2 rings | 2 / 2 / 2 | 2 / 2 / 2 | startup |
-| power | at most 300 uW | 230.5 uW (tt) | 226.5 uW (tt, a deck with the channel's blocks at its top level) | power (whole channel at zero input, code 16) |
-| mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | 40 of 40, 40 of 40, 0.21% (slow) | 5 of 5 samples started and monotonic, Kvco 10.98 to 11.00 MHz/V (slow) | mismatch, 40 seeds |
-| code_hold_edges, code_hold_pulse (own rows) | 0 periods, at least 5 ns | 0, 15.54 / 15.73 / 15.47 ns | no core in this bench | code_hold |
+| power | at most 300 uW | 226.29 uW (tt) | 230.5 uW (tt) | power (whole channel at zero input, code 16) |
+| mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | 40 of 40, 40 of 40, 0.18% (slow) | 40 of 40, 40 of 40, 0.21% (slow) | mismatch, 40 seeds |
+| code_hold_edges, code_hold_pulse (own rows) | 0 periods, at least 5 ns | 0, 15.62 / 15.65 / 15.51 ns | 0, 15.54 / 15.73 / 15.47 ns | code_hold (no core in this bench) |
 | model_agreement, sndr | 0.5% FS, 66 dB | open | open | the model is not built yet |
+
+The stretch row hd3_stretch (at most -70 dBc) is met at every corner on the extracted core, by
+0.04 dB at slow. The power deck runs code 16, which draws about 1.4 times the IDAC current of the
+codes that the search picks, so its figure errs high.
 
 The channel bench decodes every sampling edge of the 100 master periods within 1 LSB of the
 phase count taken from the transistor rings, with no lost cycle and no extension toggle out of
-place, at all three corners. The 100 periods run as four segments of 25 (+full scale then zero,
--full scale then zero, and a ramp over each half of the range), each from its own supply ramp
-and reset release, side by side with one ngspice thread each, at reltol 5e-3, trtol 1 and a
-0.25 ns step limit. Its code search chose code 9 / 10 / 8 (tt / slow / fast) with tau 17.01 /
-17.65 / 17.34 ns, a shortest clk_ss pulse of 16.54 / 16.40 / 16.73 ns and a largest gap between
-rising edges of 61.1 / 57.7 / 59.5 ns. The rings ran at 4.14, 5.79 and 7.43 MHz at +full scale,
-zero and -full scale at tt. The bench took 10,502 / 9,452 / 11,011 CPU seconds (search 1,148 /
-1,024 / 1,198, the four segments 9,354 / 8,428 / 9,813), far above the aim of 30 CPU minutes a
-corner. That local `.ci/run` took 5,833 s of wall time and 42,103 s of user CPU on eight cores,
-and the CI run of the landing after it (revision 5f95faf, with the drawn core's configuration)
-took 6,790 s. In the b19d84f run code_hold printed nothing, because its clock-generator runs
-passed a 10-minute limit of their own while the channel's segments ran (now 45 minutes, see the
-design notes); its figures in the table come from `signoff sim signoff/pintail.toml code_hold
---corner tt,slow,fast` run alone afterwards (codes 9 / 10 / 8, eight edges in every master
-period at all four supply and temperature extremes).
+place, at all three corners. The ring count that each decoded count is compared with is taken
+one readout delay before the sampling edge, because the level shifters report each ring crossing
+late and the readout sees the ring as it was then. The bench measures that delay from the ring
+and level-shifter waveforms of its own run (6.5 to 15.0 ns at tt, 10.6 to 34.3 ns at slow, 2.3 to
+15.9 ns at fast over every crossing) and prints the error against the count at the edge itself
+beside the judged one; the latter was 1.000 LSB or less in every segment at every corner.
 
-The extracted core is not in the benches of CI yet. Magic lists every finger of the ring
-devices as a device of its own (509 devices against 67 instances in the schematic), so a channel
-segment costs a third more CPU a step on it, and the mismatch samples about twice the wall time.
-A local CI run with the extracted core in every deck bench was on course for about 145 minutes
-against the 120 that CI has. Merging the parallel fingers into one device with m = N is the next
-step; until then the item stands in `signoff/pending`.
+The bench also runs a bit-true model of the CIC2 by 8 over the difference of the two rings' own
+step counts, with the logic's valid flags and frame markers, and compares dout with it at every
+strobe. One LSB of running n - p count error moves dout by up to 16 codes, which is the bound of
+the row output_agreement. The same model run on the logic's own advances gave dout exactly at
+every strobe. The decoders gave their first valid advance 5 / 7 / 5 edges after the release.
+
+The 100 periods run as four segments of 25 (+full scale then zero, -full scale then zero, and a
+ramp over each half of the range), each from its own supply ramp, a settle of 2.5 us and a reset
+release, side by side with one ngspice thread each, at reltol 5e-3, trtol 1 and a 0.25 ns step
+limit. Its code search chose code 9 / 10 / 8 (tt / slow / fast) with tau 17.00 / 17.64 /
+17.33 ns, a shortest clk_ss pulse of 16.57 / 16.26 / 16.69 ns and a largest gap between rising
+edges of 61.2 / 57.6 / 59.6 ns. The gates sat 0.24 / 0.78 / -0.04 mV off vcm before the stimulus.
+Ring p ran at 3.89, 5.35 and 6.80 MHz at +full scale, zero and -full scale at tt.
+
+### CPU
+
+The same local `.ci/run` took 5,506 s of wall time and 40,863 s of user and 206 s of system CPU
+on eight cores. `.ci/run` samples the CPU of every ngspice process from /proc and prints it by
+configuration, bench and corner:
+
+| Configuration | Bench | tt | slow | fast | Longest single run |
+|---|---|---|---|---|---|
+| pintail | channel (code search and four segments) | 9,486 | 8,688 | 9,481 | 2,230 (a segment at fast) |
+| pintail | mismatch (40 samples) | | 6,930 | | 197 |
+| pintail | code_hold | 974 | 944 | 799 | 129 |
+| pintail | curve | 474 | 352 | 478 | 478 |
+| pintail | power | 464 | | | 464 |
+| pintail | startup | 197 | 158 | 187 | 197 |
+| pintail | fault ring_feedforward_miswired (startup) | 91 | 58 | 106 | 106 |
+| pintail | noise | 2 | 2 | 2 | 2 |
+| crossed | curve at fs_1v5_cold and fs_1v5_hot | | | | 358 and 346 |
+| core | noise | 3 | 3 | 4 | 4 |
+
+ngspice took 40,586 CPU seconds in all. The channel's segments are CI's longest path, and the
+longest took 37 CPU minutes. The total is 1,069 s over the 40,000 s that would leave room for the
+model and the flow (open item ci_time).
+
+### Crossed corners
 
 Crossed corners (`make crossed`, outside CI) found the level shifters of the slower ring stopped
 at fs, 1.5 V, -20 C and full scale, and a gate offset of -2.47 mV after the release at fs, 1.5 V,
-85 C. Both are mended in the cells (the limiter pfet takes its gate from the level shifter's own
-input, with a 24 um input device, and each reset switch on the gates has a pfet beside it), and
-both crossings are rows of `signoff/crossed.toml`, which CI runs. In the local CI run of b19d84f
-both passed with no lost level-shifter crossing, gate offsets of -0.17 and -0.38 mV and HD3 of
--79.7 and -73.8 dBc (fs_1v5_cold, fs_1v5_hot; SIGNOFF PASS); on the extracted core (stopped CI
-run of 0108e0a) they read -78.09 and -73.04 dBc with gate offsets of -0.03 and -0.42 mV.
-`doc/crossed_corners.rst` has every crossing with its figures before and after the fixes.
+85 C, on the schematic. Both are mended in the cells (the limiter pfet takes its gate from the
+level shifter's own input, with a 24 um input device, and each reset switch on the gates has a
+pfet beside it), and both crossings are rows of `signoff/crossed.toml`, which CI runs. In the
+local `.ci/run` of ec1065a, on the extracted core, they lost no level-shifter crossing, and read
+HD3 of -78.18 and -73.29 dBc with gate offsets of -0.03 and -0.42 mV (fs_1v5_cold, fs_1v5_hot;
+SIGNOFF PASS). `doc/crossed_corners.rst` has every crossing with its figures before and after the
+fixes.
 
 ### Drawn core
 
@@ -111,33 +140,48 @@ switches. In the C-only extraction the two gates see:
 | vss | 21.2 | 21.0 |
 
 With the first drawing, which ran rst_n and the n-side midpoint closer to inn, the gates sat 0.12
-and 1.07 mV above vcm after the release on the curve bench at tt; with this one both sit 0.203 mV
-above it (`signoff sim signoff/pintail.toml curve --corner tt`, extracted). vcm is also labelled
-in the top cell, so that the benches find it when a planted layout fault keeps LVS from matching.
+and 1.07 mV above vcm after the release on the curve bench at tt. With this one both sit 0.27 mV
+above it at tt, 0.51 mV at slow and 0.03 mV at fast (curve bench in the local `.ci/run` of
+ec1065a, extracted). vcm is also labelled in the top cell.
 
 Each ring node of the extraction carries about 14.5 fF to its ring's top plane and up to 17.5 fF
 to the next stage, against the 8 fF that the schematic estimates, so the rings run slower: on the
 curve bench at tt the rest frequency fell from 5.85 to 5.34 MHz and Kvco from 13.29 to
 12.24 MHz/V.
 
-`signoff/core.toml` holds the extracted core to DRC, LVS and the noise row. Its figures come
-from the stopped local CI runs of revisions 0108e0a and cb1beca, where it ended SIGNOFF PASS
-both times:
+`signoff/core.toml` holds the extracted core to DRC, LVS and the noise row. In the local
+`.ci/run` of ec1065a it ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS against `core.spice` without wire loads | 247 devices and 40 ports match |
+| LVS against `core.spice` | match |
 | area | 43,590 um2 (about 195 um by 223 um) |
 | wiring capacitance, C-only extraction | 3,492 fF |
-| input_noise on the extracted core, tt / slow / fast | 2.66 / 2.39 / 2.88 uVrms (at most 12) |
+| input_noise on the extracted core, tt / slow / fast | 2.660 / 2.386 / 2.883 uVrms (at most 12) |
 | planted fault `core_crossed_finger` | caught by LVS |
 
-The planted ring fault of `signoff/pintail.toml` is still a patch to the ring stage's schematic.
-Its layout counterpart (the nfet fingers of each stage's p-side feed-forward inverter moved from
-forward_n to forward_p in `layout/ring.tcl`) was run on a patched copy: the rings ran at 2.27 MHz
-at tt, below the wanted band, and the startup bench counted none running. It returns with the
-extracted core in the benches.
+Magic lists each of the 416 fingers of the core's multi-finger devices as a device of its own
+(509 in all). `make merged` writes each group of parallel fingers as one device with m = mult =
+N and its junction areas and perimeters summed over the group, 227 devices with all 436
+capacitors, and the benches take that netlist through the core's `extracted` key. The kit
+divides its mismatch sigma by sqrt(l w mult), so the merged device keeps the mismatch of its
+fingers. The merged core costs the benches about what the schematic did.
+
+The curve bench also prints the input units' headroom: the smallest margin over the curve
+between the top voltage at which a unit loses 1% of its saturated current and the highest top
+reached, 554.9 / 169.9 / 819.3 mV (tt / slow / fast), and 282.9 and 311.2 mV at fs_1v5_cold and
+fs_1v5_hot. The closest spacing of two consecutive readout transitions of one ring is 7.02 /
+5.35 / 7.91 ns, and 4.18 and 5.81 ns at the two crossings, because the level shifter falls
+slower than it rises (open item level_shifter_delay).
+
+The planted ring fault of `signoff/pintail.toml` miswires the nfet of each stage's p-side
+feed-forward inverter in the ring stage's schematic and in `layout/ring.tcl` alike, so LVS
+matches and only the startup bench can see it. Under it the rings ran at 2.27 MHz at tt, stopped
+at slow, and ran at 3.69 MHz at fast, inside the band of a clean ring, but with uneven steps: the
+longest step over the shortest read 3.89 and 1.79 against 1.016 / 1.029 / 1.013 for a clean
+ring, and the bench counts a ring as running only up to 1.35. The fault was caught at every
+corner in the local `.ci/run` of ec1065a.
 
 ## Set-up
 
@@ -150,8 +194,10 @@ KLayout, netgen, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and `signoff`)
 | the tests: measurement scripts, decoder cases, then `signoff run` on each configuration in `signoff/` | `make test` |
 
 Both commands first put numpy and pytest into `build/venv` and build from source the netlists,
-the kit's standard cells extracted from their layouts, the core's layout and the logic. `.ci/run` installs the Debian packages it needs, runs `make test` and prints its wall
-time and total CPU as its last line.
+the kit's standard cells extracted from their layouts, the core's layout, its merged extraction
+and the logic. `.ci/run` installs the Debian packages it needs, runs `make test`, prints the CPU
+of every ngspice run by bench and corner, and prints its wall time and total CPU as its last
+line.
 
 `signoff` is the project's sign-off tool and is needed to run the tests. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While parts of the specification are still open the
@@ -171,7 +217,7 @@ corners (doc/crossed_corners.rst).
 | `spice/` | hand-written levels above them: `core.spice`, `readout.spice`, `clock.spice`, `channel.spice` |
 | `rtl/`, `tb/` | synthesisable logic, its d_cosim wrapper for the channel bench and the decoder's directed cases |
 | `benches/` | ngspice decks, their post scripts, the channel and code-hold command benches and the slice comparison |
-| `scripts/`, `tests/` | measurement code (raw files, phase counts, frequency, HD3, A-weighting, flip-flop toggles, slice comparison) and its tests; `tests/cases/` holds the decoder's listed misses and the crossed corners |
+| `scripts/`, `tests/` | measurement code (raw files, phase counts, frequency, step evenness, HD3, A-weighting, flip-flop toggles, CIC model, unit headroom, slice comparison), the finger merge and the CPU table, and their tests; `tests/cases/` holds the decoder's listed misses and the crossed corners |
 | `layout/` | Magic Tcl scripts of the core and the ring cell |
 | `signoff/` | the configurations, the locked limits copy and the open items |
 | `doc/` | design review table, design notes, crossed corners |
