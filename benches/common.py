@@ -49,10 +49,14 @@ def waveforms(name):
     return rawfile.read(path)
 
 
+def ring_pairs(vectors, ring):
+    """The eight differential pairs of one ring, as the deck benches name them."""
+    return [(vectors[f"v({ring}p{k})"], vectors[f"v({ring}n{k})"]) for k in range(8)]
+
+
 def ring_frequencies(vectors, start, stop):
     """Frequency of each ring between start and stop."""
-    return tuple(ring_frequency(vectors["time"], [(vectors[f"v({ring}p{k})"], vectors[f"v({ring}n{k})"]) for k in range(8)],
-                                start, stop) for ring in ("p", "n"))
+    return tuple(ring_frequency(vectors["time"], ring_pairs(vectors, ring), start, stop) for ring in ("p", "n"))
 
 
 def segments(start, length, count, settle):

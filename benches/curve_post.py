@@ -21,7 +21,7 @@ def main():
     for start, stop in common.segments(START, LENGTH, COUNT, SETTLE):
         # every ring crossing must reach its level shifter's output, up to full scale
         for ring in ("p", "n"):
-            pairs = [(vectors[f"v({ring}p{k})"], vectors[f"v({ring}n{k})"]) for k in range(8)]
+            pairs = common.ring_pairs(vectors, ring)
             shifted = [vectors[f"v(t{ring}{k})"] - vdd / 2 for k in range(8)]
             lost += phase_count.unanswered(vectors["time"], pairs, shifted, start, stop - 100e-9)
         f_p, f_n = common.ring_frequencies(vectors, start, stop)

@@ -16,10 +16,6 @@ WANTED_HZ = (3e6, 9e6)
 STEP_SPREAD_MAX = 1.35
 
 
-def ring_pairs(vectors, ring):
-    return [(vectors[f"v({ring}p{k})"], vectors[f"v({ring}n{k})"]) for k in range(8)]
-
-
 def main():
     common.check_gates()
     supply = [common.printed(f"ext{edge}_{ring}_in_reset") for edge in "rf" for ring in "pn"]
@@ -36,7 +32,7 @@ def main():
         if frequency == 0:
             print(f"ring {ring} stopped, no step spread")
             continue
-        spacings = ring_symmetry.step_spacings(vectors["time"], ring_pairs(vectors, ring), *WINDOW)
+        spacings = ring_symmetry.step_spacings(vectors["time"], common.ring_pairs(vectors, ring), *WINDOW)
         spread = ring_symmetry.step_spread(spacings)
         print(f"ring_{ring}_step_spread = {spread:.4f}")
         running += WANTED_HZ[0] <= frequency <= WANTED_HZ[1] and spread <= STEP_SPREAD_MAX

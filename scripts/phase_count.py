@@ -61,11 +61,6 @@ def readout_delays(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
     return np.array(delays)
 
 
-def readout_delay(time, pairs, outputs, hysteresis=0.05, longest=100e-9):
-    """Median of readout_delays."""
-    return float(np.median(readout_delays(time, pairs, outputs, hysteresis, longest)))
-
-
 def unanswered(time, pairs, outputs, start, stop, hysteresis=0.05, longest=100e-9):
     """Ring crossings between start and stop that their readout output does not follow.
 

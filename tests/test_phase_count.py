@@ -119,9 +119,9 @@ def test_readout_delay_of_shifted_copy():
     time, pairs = ring(6e6)
     shift = 7e-9
     outputs = [np.interp(time - shift, time, p - n) for p, n in pairs]
-    assert phase_count.readout_delay(time, pairs, outputs) == pytest.approx(shift, abs=0.1e-9)
+    assert np.median(phase_count.readout_delays(time, pairs, outputs)) == pytest.approx(shift, abs=0.1e-9)
     early = [np.interp(time + shift, time, p - n) for p, n in pairs]
-    assert phase_count.readout_delay(time, pairs, early) > 20e-9
+    assert np.median(phase_count.readout_delays(time, pairs, early)) > 20e-9
 
 
 def test_readout_delays_keep_rise_and_fall_apart():
@@ -136,14 +136,14 @@ def test_readout_delays_keep_rise_and_fall_apart():
     delays = phase_count.readout_delays(time, pairs, outputs)
     assert delays.min() == pytest.approx(rising, abs=0.2e-9)
     assert delays.max() == pytest.approx(falling, abs=0.2e-9)
-    assert phase_count.readout_delay(time, pairs, outputs) == pytest.approx(15e-9, abs=3.1e-9)
+    assert np.median(delays) == pytest.approx(15e-9, abs=3.1e-9)
 
 
 def test_readout_delay_refuses_silent_output():
     time, pairs = ring(6e6)
     flat = [np.full(time.size, -0.9)] * 8
     with pytest.raises(phase_count.PhaseError):
-        phase_count.readout_delay(time, pairs, flat)
+        phase_count.readout_delays(time, pairs, flat)
 
 
 def shifted_outputs(time, pairs, delay, keep=lambda stage, time: True):
