@@ -642,7 +642,8 @@ Output never checked
    flags and frame markers from its log, and compares dout with it at every strobe. One LSB of
    running n - p count error moves dout by up to 16 codes, which is the bound (row
    output_agreement). The same model run on the logic's own advances must give dout exactly, and
-   the bench prints how many strobes differ. On 6-period slices at code 9 (tt) and 10 (slow) the
+   the bench prints how many strobes differ. On 6-period slices (``signoff sim`` with
+   CHANNEL_PERIODS=6, extracted core) at code 9 (tt) and 10 (slow) the
    largest difference was 2 and 8 codes with no strobe differing from the logic. With the sign of
    D swapped in a copy of the logic the tt slice read 244 codes, and with the last differentiator
    dropped 187 codes, so both fail the row.
@@ -652,7 +653,8 @@ Settle before release
    quarter of its length. The settle is now 2.5 us. At slow, vcm still drifts by 0.5 mV between
    2.4 and 3.0 us after the start of the supply ramp, and the floating gates do not follow it
    after the release, so the settle can't be much shorter. On 6-period slices, gate offsets
-   before the stimulus read +0.43 / +0.71 mV (tt / slow) with 3 us and -0.17 / +1.04 mV with
+   before the stimulus (``signoff sim``, extracted core) read +0.43 / +0.71 mV (tt / slow) with 3 us
+   and -0.17 / +1.04 mV with
    2.2 us, rest frequencies moved by 0.15% with the common-mode offset, and the run CPU fell from
    1,150 / 1,029 to 986 / 905 seconds. 2.5 us keeps the worst offset that the vcm drift implies
    near 1.3 mV against the bench's 2 mV limit. In the local ``.ci/run`` of ec1065a the gates sat
@@ -667,8 +669,25 @@ Toggle at the reset release
    event.
 
 Looser clock-generator runs rejected
-   The clock-generator runs of the code search and of code_hold take about a seventh of CI. At
-   reltol 5e-3 every code from 4 to 11 passed or failed as at the default at tt and fast, but at
+   The clock-generator runs of the code search and of code_hold take about a seventh of CI. In
+   ``signoff sim`` runs of every code from 4 to 11 at each corner's own supply and temperature and
+   at 1.8 V, 27 C (schematic clock generator), at reltol 5e-3 every code from 4 to 11 passed or failed as at the default at tt and fast, but at
    slow code 7 at 1.8 V, 27 C passed where it fails at the default, which would move the code
    that code_hold chooses from 10 to 9. On passing codes the shortest pulse also moved by up to
    1.9 ns and the largest gap by up to 4.0 ns. The runs keep the default tolerance.
+
+Unit headroom sweep
+   The curve bench finds each input unit's 1% point on a replica unit after the transient. A DC
+   sweep of the replica with the unpowered core still in the circuit took about 86 Newton
+   iterations a point, 60 CPU seconds a step, so each replica is swept instead in a 2 s transient
+   with the core's sources at 0 V, its top moving at 1 V/s. Against a fine DC sweep of a lone
+   replica the 1% point agreed within 0.02 mV, and the 13 sweeps cost about 10 CPU seconds. The
+   gate offsets had been ``.meas`` lines, which ngspice repeats after each sweep and which then
+   fail, so the control block measures them; ngspice builds a ``.meas`` expression into a source
+   at its place in the netlist, and removing those sources moved the curve's time steps (HD3
+   -73.06 against -73.01 dBc at tt), so two equal sources stand there. Measured against the
+   unit's current at its own top, the 1% loss comes from output conductance (8.8%/V at slow), not
+   from headroom, so the reference is the saturated line through the unit's currents at its mean
+   top and at 0 V (``signoff sim``, extracted core; 169.9 mV at slow against about 170 mV worked
+   by hand).
+

@@ -145,9 +145,9 @@ above it at tt, 0.51 mV at slow and 0.03 mV at fast (curve bench in the local `.
 ec1065a, extracted). vcm is also labelled in the top cell.
 
 Each ring node of the extraction carries about 14.5 fF to its ring's top plane and up to 17.5 fF
-to the next stage, against the 8 fF that the schematic estimates, so the rings run slower: on the
-curve bench at tt the rest frequency fell from 5.85 to 5.34 MHz and Kvco from 13.29 to
-12.24 MHz/V.
+to the next stage, against the 8 fF that the schematic estimated, so the rings run slower: on the
+curve bench at tt (`signoff sim`, schematic against extracted) the rest frequency fell from 5.85
+to 5.34 MHz and Kvco from 13.29 to 12.24 MHz/V.
 
 `signoff/core.toml` holds the extracted core to DRC, LVS and the noise row. In the local
 `.ci/run` of ec1065a it ended SIGNOFF PASS:
@@ -166,22 +166,24 @@ Magic lists each of the 416 fingers of the core's multi-finger devices as a devi
 N and its junction areas and perimeters summed over the group, 227 devices with all 436
 capacitors, and the benches take that netlist through the core's `extracted` key. The kit
 divides its mismatch sigma by sqrt(l w mult), so the merged device keeps the mismatch of its
-fingers. The merged core costs the benches about what the schematic did.
+fingers. In the local `.ci/run` of ec1065a the channel bench took 9,486 / 8,688 / 9,481 CPU
+seconds (tt / slow / fast) on it with a 2.5 us settle, against 10,502 / 9,452 / 11,011 on the
+core's schematic with a 3 us settle in that of b19d84f.
 
-The curve bench also prints the input units' headroom: the smallest margin over the curve
-between the top voltage at which a unit loses 1% of its saturated current and the highest top
-reached, 554.9 / 169.9 / 819.3 mV (tt / slow / fast), and 282.9 and 311.2 mV at fs_1v5_cold and
+In the same run of ec1065a (extracted core) the curve bench also prints the input units'
+headroom, the smallest margin over the curve between the top voltage at which a unit loses 1% of
+its saturated current and the highest top reached: 554.9 / 169.9 / 819.3 mV (tt / slow / fast), and 282.9 and 311.2 mV at fs_1v5_cold and
 fs_1v5_hot. The closest spacing of two consecutive readout transitions of one ring is 7.02 /
 5.35 / 7.91 ns, and 4.18 and 5.81 ns at the two crossings, because the level shifter falls
 slower than it rises (open item level_shifter_delay).
 
 The planted ring fault of `signoff/pintail.toml` miswires the nfet of each stage's p-side
 feed-forward inverter in the ring stage's schematic and in `layout/ring.tcl` alike, so LVS
-matches and only the startup bench can see it. Under it the rings ran at 2.27 MHz at tt, stopped
-at slow, and ran at 3.69 MHz at fast, inside the band of a clean ring, but with uneven steps: the
-longest step over the shortest read 3.89 and 1.79 against 1.016 / 1.029 / 1.013 for a clean
-ring, and the bench counts a ring as running only up to 1.35. The fault was caught at every
-corner in the local `.ci/run` of ec1065a.
+matches and only the startup bench can see it. Under it, in the local `.ci/run` of ec1065a
+(extracted core), the rings ran at 2.27 MHz at tt, stopped at slow, and ran at 3.69 MHz at fast,
+inside the band of a clean ring, but with uneven steps. The longest step over the shortest read
+3.89 and 1.79 against 1.016 / 1.029 / 1.013 for a clean ring, and the bench counts a ring as
+running only up to 1.35, so the fault was caught at every corner.
 
 ## Set-up
 
