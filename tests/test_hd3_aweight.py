@@ -25,6 +25,15 @@ def test_hd3_falls_12_db_at_half_amplitude():
     assert hd3_dbc(x, x + a3 * x ** 3, 2 * amplitude) == pytest.approx(expected + 12, abs=0.5)
 
 
+def test_hd3_of_compressive_curve_with_gain_and_offset():
+    # sin^3 = (3 sin - sin 3t) / 4, so x + a3 x^3 driven by A sin has a fundamental of
+    # A (1 + 3 a3 A^2 / 4) and a third harmonic of -a3 A^3 / 4. Gain and offset cancel.
+    x = np.linspace(-1, 1, 201)
+    a3, amplitude = -0.3, 0.5
+    expected = 20 * np.log10(abs(a3 * amplitude ** 2 / 4) / abs(1 + 3 * a3 * amplitude ** 2 / 4))
+    assert hd3_dbc(x, 40 * (x + a3 * x ** 3) + 7, amplitude) == pytest.approx(expected, abs=0.1)
+
+
 def test_hd3_ignores_even_order():
     x = np.linspace(-0.25, 0.25, 17)
     assert hd3_dbc(x, x + 3 * x ** 2, 0.125) < -150
