@@ -72,8 +72,9 @@ module test_counters (
                 snapshot_toggle <= ~snapshot_toggle;
                 late_sticky     <= late_ss;
                 edge_sticky     <= edges_known && (edge_count + 1'b1 != 4'd8);
-                steps_p         <= '0;
-                steps_n         <= '0;
+                // the advance of this edge opens the new sums, or one edge a window is lost
+                steps_p         <= advance_valid ? {11'd0, advance_p} : '0;
+                steps_n         <= advance_valid ? {11'd0, advance_n} : '0;
             end else begin
                 if (late_ss) late_sticky <= 1'b1;
                 if (frame_start && edges_known && edge_count + 1'b1 != 4'd8) edge_sticky <= 1'b1;
