@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -550,6 +551,70 @@ def agreement(folder, vdd, release, start, windows, periods, name):
             "dout_error": dout_error, "logic_mismatches": logic_mismatches, "edges_to_valid": edges_to_valid}
 
 
+# Model agreement: frames on each ramp from the fifth after the ramp starts, sixteen of them
+AGREEMENT_FIRST = 4
+AGREEMENT_FRAMES = 16
+TABLE_STEP = 5e-9
+
+
+def strobe_codes(log, origin):
+    """dout at each strobe of the logic's log, by the master period in which it is read."""
+    frame = log[:, 4].astype(int)
+    strobes = np.nonzero(frame[:-1] == 1)[0] + 1
+    periods = np.floor((log[strobes, 0] * 1e-9 - origin) / PERIOD).astype(int) + 1
+    return dict(zip(periods, log[strobes, 7]))
+
+
+def mean_difference(channel_codes, model_codes, frames):
+    """Mean dout of the channel minus that of the model over the same master periods."""
+    frames = list(frames)
+    missing = [k for k in frames if k not in channel_codes or k not in model_codes]
+    if not frames or missing:
+        raise BenchError(f"no output of the channel or of the model in master periods {missing or frames}")
+    return float(np.mean([channel_codes[k] for k in frames]) - np.mean([model_codes[k] for k in frames]))
+
+
+def model_agreement(folder, conditions, code, runs, curve):
+    """dout of the transistor channel against the model on the channel's own pin voltage, as means
+    over 16 outputs on each ramp, in percent of the full-scale output.
+
+    The model takes the curve, lag and readout delay of the core's DC-point run at this corner and
+    the clock edges of the code search, and no noise. Model time starts at the first rising mclk
+    of the channel run.
+    """
+    import model_blocks
+    clock = model_blocks.clock_parameters(folder, code, conditions["vdd"])
+    model_blocks.write_parameters(folder / "model.par", clock, curve, (0.0, 0.0, 0.0))
+    binary = model_blocks.build_model(folder)
+    span = [np.polynomial.Polynomial(curve["n"]["coefficients"])(x) - np.polynomial.Polynomial(curve["p"]["coefficients"])(x)
+            for x in (-1.0, 1.0)]
+    full_scale = 128 * PERIOD * (span[1] - span[0]) / 2
+    print(f"model_full_scale_codes = {full_scale:.2f}")
+    worst = 0.0
+    for name, where, start, windows, periods in runs:
+        if not name.startswith("ramp"):
+            continue
+        vectors = rawfile.read(where / "channel.raw")
+        time = vectors["time"]
+        grid = np.arange(MCLK_START, time[-1], TABLE_STEP)
+        pins = np.interp(grid, time, vectors["v(inp)"] - vectors["v(inn)"])
+        table = where / "pins.txt"
+        np.savetxt(table, np.column_stack([(grid - MCLK_START) * 1e9, pins]), fmt="%.4f %.7f")
+        count = int((time[-1] - MCLK_START) / PERIOD) + 2
+        model_time, model_codes = model_blocks.run_model(where, binary, "model_dout", [f"+table={table}", f"+periods={count}"],
+                                                           parameters=folder / "model.par")
+        model = dict(zip(np.rint(model_time / PERIOD).astype(int), model_codes))
+        channel_codes = strobe_codes(read_log(where), MCLK_START)
+        first = int(np.ceil((start - MCLK_START) / PERIOD)) + AGREEMENT_FIRST
+        frames = range(first, first + AGREEMENT_FRAMES)
+        difference = mean_difference(channel_codes, model, frames)
+        print(f"{name}_model_difference_codes = {difference:.3f}")
+        error = 100 * abs(difference) / full_scale
+        print(f"{name}_model_error_pct_fs = {error:.3f}")
+        worst = max(worst, error)
+    return worst
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -575,7 +640,20 @@ def main():
     print(f"release_us = {release * 1e6:.4f}")
     search_cpu = cpu_seconds()
     print(f"search_cpu_seconds = {search_cpu:.0f}")
+
+    # the core's DC points for the model, beside the segments
+    import model_blocks
+    curve_run = {}
+
+    def dc_points():
+        try:
+            curve_run["run"] = model_blocks.run_deck(folder, "curve", model_blocks.curve_body(conditions), conditions)
+        except (BenchError, subprocess.SubprocessError) as error:
+            curve_run["error"] = error
+    curve_thread = threading.Thread(target=dc_points)
+    curve_thread.start()
     worst_offset, runs = channel(folder, conditions, code, settings, release)
+    curve_thread.join()
     print(f"run_cpu_seconds = {cpu_seconds() - search_cpu:.0f}")
     if worst_offset > 2:
         raise BenchError(f"gate minus vcm is {worst_offset:.2f} mV before the stimulus, above 2 mV")
@@ -593,6 +671,11 @@ def main():
     print(f"dout_bound_codes = {DOUT_BOUND}")
     print(f"dout_logic_mismatches = {sum(item['logic_mismatches'] for item in found)}")
     print(f"dout_error_codes = {max(item['dout_error'] for item in found):.0f}")
+    if "error" in curve_run:
+        raise BenchError(f"the DC points for the model failed: {curve_run['error']}")
+    curve = model_blocks.curve_parameters(*curve_run["run"], conditions["vdd"])
+    if PERIODS == 100:
+        print(f"model_error_pct_fs = {model_agreement(folder, conditions, code, runs, curve):.3f}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     if spurious or unanswered:
         raise BenchError(f"{spurious} extension toggles follow no clock edge and {unanswered} clock edges no toggle,"
