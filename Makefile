@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches and script tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists kitcells logic layout merged layout-png channel slices crossed test script-tests decoder-tests signoff
+.PHONY: all netlists kitcells logic layout merged layout-png plots channel slices crossed test script-tests decoder-tests signoff
 
 all: netlists kitcells logic layout merged $(VENV)/.done
 
@@ -68,6 +68,16 @@ build/extracted/core_merged.spice: build/layout/core.gds build/lvs/core.spice sc
 # picture of the core for the documents, with KLayout's Python
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) scripts/core_png.py build/layout/core.gds doc/core_layout.png
+
+# The datasheet's plots from one run folder of the model bench, with matplotlib in a venv of its
+# own, since nothing else needs it:
+#   make plots PLOT_RUN=build/model/spec/model/tt PLOT_LABEL="model bench, tt, extracted core"
+PLOT_RUN ?= build/model/spec/model/tt
+PLOT_LABEL ?= model bench at tt on the merged extracted core
+PLOT_VENV := build/plot-venv
+plots: layout-png
+	test -d $(PLOT_VENV) || { python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install -q --disable-pip-version-check numpy==2.4.6 matplotlib==3.11.2; }
+	$(PLOT_VENV)/bin/python scripts/datasheet_plots.py $(PLOT_RUN) doc --label "$(PLOT_LABEL)"
 
 # the schematic that LVS compares the drawn core with, with the top cells' commented subcircuit
 # lines restored

@@ -1,19 +1,19 @@
 * mismatch: one sample of the core over 9 DC points, stepped in one transient
-.param release=3u
+.param release=2.5u
 .include fixture_supply.spice
 .include loads_shifters.spice
 
 * The input steps within one run, so every point sees the same drawn devices.
 * The MEMS source is 1.54 times the pin amplitude because of the divider at the pins.
-vmems_p mems_p 0 pwl(0 0 3.5000e-06 0 3.5010e-06 -0.19250 4.5000e-06 -0.19250 4.5010e-06 -0.14438 5.5000e-06 -0.14438 5.5010e-06 -0.09625 6.5000e-06 -0.09625 6.5010e-06 -0.04813 7.5000e-06 -0.04813 7.5010e-06 0.00000 8.5000e-06 0.00000 8.5010e-06 0.04813 9.5000e-06 0.04813 9.5010e-06 0.09625 1.0500e-05 0.09625 1.0501e-05 0.14438 1.1500e-05 0.14438 1.1501e-05 0.19250 1.2500e-05 0.19250)
-vmems_n mems_n 0 pwl(0 0 3.5000e-06 0 3.5010e-06 0.19250 4.5000e-06 0.19250 4.5010e-06 0.14438 5.5000e-06 0.14438 5.5010e-06 0.09625 6.5000e-06 0.09625 6.5010e-06 0.04813 7.5000e-06 0.04813 7.5010e-06 -0.00000 8.5000e-06 -0.00000 8.5010e-06 -0.04813 9.5000e-06 -0.04813 9.5010e-06 -0.09625 1.0500e-05 -0.09625 1.0501e-05 -0.14438 1.1500e-05 -0.14438 1.1501e-05 -0.19250 1.2500e-05 -0.19250)
+vmems_p mems_p 0 pwl(0 0 3.0000e-06 0 3.0010e-06 -0.19250 3.8000e-06 -0.19250 3.8010e-06 -0.14438 4.6000e-06 -0.14438 4.6010e-06 -0.09625 5.4000e-06 -0.09625 5.4010e-06 -0.04813 6.2000e-06 -0.04813 6.2010e-06 0.00000 7.0000e-06 0.00000 7.0010e-06 0.04813 7.8000e-06 0.04813 7.8010e-06 0.09625 8.6000e-06 0.09625 8.6010e-06 0.14438 9.4000e-06 0.14438 9.4010e-06 0.19250 1.0200e-05 0.19250)
+vmems_n mems_n 0 pwl(0 0 3.0000e-06 0 3.0010e-06 0.19250 3.8000e-06 0.19250 3.8010e-06 0.14438 4.6000e-06 0.14438 4.6010e-06 0.09625 5.4000e-06 0.09625 5.4010e-06 0.04813 6.2000e-06 0.04813 6.2010e-06 -0.00000 7.0000e-06 -0.00000 7.0010e-06 -0.04813 7.8000e-06 -0.04813 7.8010e-06 -0.09625 8.6000e-06 -0.09625 8.6010e-06 -0.14438 9.4000e-06 -0.14438 9.4010e-06 -0.19250 1.0200e-05 -0.19250)
 
 * The pseudo-resistors are near 1e12 Ohm; ngspice's default gmin would rival them.
 * reltol 5e-3 gave the same Kvco as 1e-3 within 0.015% on samples 1 to 3 at slow (design notes).
 .options klu gmin=1e-15 reltol=5e-3
-.tran 1n 1.2500e-05
-.meas tran gate_offset_p_mv find par('(v(inp)-v(xcore.xbias.vcm))*1000') at=3.4900e-06
-.meas tran gate_offset_n_mv find par('(v(inn)-v(xcore.xbias.vcm))*1000') at=3.4900e-06
+.tran 1n 1.0200e-05
+.meas tran gate_offset_p_mv find par('(v(inp)-v(xcore.xbias.vcm))*1000') at=2.9900e-06
+.meas tran gate_offset_n_mv find par('(v(inn)-v(xcore.xbias.vcm))*1000') at=2.9900e-06
 .control
 set filetype=binary
 run

@@ -4,7 +4,7 @@ import numpy as np
 
 import common
 
-START, LENGTH, COUNT, SETTLE = 3.5e-6, 1.0e-6, 9, 0.3e-6
+START, LENGTH, COUNT, SETTLE = 3.0e-6, 0.8e-6, 9, 0.3e-6
 
 
 def main():

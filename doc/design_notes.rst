@@ -691,3 +691,67 @@ Unit headroom sweep
    top and at 0 V (``signoff sim``, extracted core; 169.9 mV at slow against about 170 mV worked
    by hand).
 
+
+Model, logic bench and flow
+---------------------------
+
+Figures here come from ``signoff sim signoff/pintail.toml model --corner tt`` on the merged
+extracted core, run while the model was built.
+
+Output glitches every 13 ms in the model
+   The model's master clock toggled every half period as a fixed delay, which the 1 ps time
+   precision rounds, so mclk drifted against the sampling edges (placed from time zero) by about
+   0.4 ps a half period, 42 ns over a 50 ms record. Each time an mclk edge crossed a sampling edge
+   the frame marker moved by one edge and dout jumped by thousands of codes for two outputs. The
+   peak SNDR read 65.0 dB at tt. Both clocks now place every edge from time zero, and the same
+   parameters give 76.1 dB.
+
+Noise contributions counted twice
+   ngspice lists each device's total output noise beside its parts (flicker, channel, gate and
+   resistor terms), and the model bench first summed every line, which reads 3.76 uV for the
+   transconductor where the noise bench reads 2.66 uV. It now takes the totals alone, and reads
+   2.661 uV at tt.
+
+No noise from the high-ohmic bias in .noise
+   With the gates held by the pseudo-resistors and driven through 1 pF, the bias devices gave
+   4e-11 V/rtHz at the pins at 10 Hz, about 25,000 times less than 4 k T R of the gate node's own
+   loss. The pseudo-resistors sit at zero current, and ngspice's shot noise of junctions and
+   subthreshold channels vanishes there, although a device in equilibrium makes 4 k T Re(Z) at
+   its node. The bench now takes the bias noise as 4 k T Re(Z) of each gate node from an AC
+   current into it, with the MEMS capacitance at the node (0.25 uV A-weighted at tt, where the
+   node shows about 1.8e13 Ohm in parallel with 1.6 pF).
+
+Rest frequency read from a falling curve
+   The model's DC points were stepped from +full scale down, and the rest frequency was
+   interpolated on the falling pin voltages, which numpy does not allow silently (6.79 and 3.88 MHz
+   printed for the two rings). The points now rise from -full scale.
+
+The model in Icarus is too slow for audio records
+   Icarus ran the model at about 3,400 sampling edges a second, 6 minutes for each 50 ms record
+   of the amplitude sweep. Verilator runs the same sources about 70 times faster. Each model run
+   builds both and requires that a 400-period record gives the same words in the two.
+
+Test frame one edge short
+   At the edge that closes a 64-period window the step sums were cleared and that edge's advance
+   was lost, so every frame read about 4 steps in 2,000 low. The new sums now start from that
+   advance (found by the logic bench's frame cases).
+
+Slow library misses the CIC's adder
+   With the kit's full adders mapped, the 16-bit sum of the CIC's second integrator took 20.6 ns
+   in the slow library (1.44 V, -40 C), against 20 ns of clk_ss. The flow leaves the full-adder
+   map out, so the synthesiser builds its own faster adder, and the setup slack is 8.03 ns.
+
+Strip outline fixed at one length
+   The layout script placed a degeneration strip's ends at +-22.2 um whatever its length, so a
+   strip of another length lost its connections and LVS failed. Ends and outline now follow the
+   strip's length, and the core's extraction is unchanged.
+
+Shorter mismatch points
+   To make room in CI for the model bench, its planted fault and the flow, the mismatch deck
+   releases reset at 2.5 us (as the channel's segments do) and holds each of its 9 points for
+   0.8 us, 0.5 us of it measured, in place of 3 us and 1.0 us. At slow the slowest ring runs near
+   3 MHz, so a window still holds one whole cycle of 16 steps with 40% to spare. Each sample's
+   transient is 10.2 us in place of 12.5 us. On samples 1 to 3 at slow (merged extracted core,
+   ``signoff sim ... mismatch --samples 3``) every ring started and every curve was monotonic,
+   Kvco read 10.966 to 11.033 MHz/V with sigma/mean 0.31%, and the gates sat at most 0.62 mV off
+   vcm before the stimulus.

@@ -41,13 +41,13 @@ the item stands in ``signoff/pending``.
      - serious
      - Sticky flags and step sums over 64-period windows, shifted out during the next window.
        The CI search reads the same counters directly, eight periods per code.
-     - ``channel`` bench search log; the frame case of the logic bench (open)
+     - ``channel`` bench search log; the frame cases of the ``logic`` bench
    * - DR-4
      - A sample-by-sample comparison of dout sums 16 rounding errors, 0.8% of full scale, above
        the 0.5% limit even for a perfect model.
      - serious
      - Model and transistors are compared as means over 16 outputs on the ramp.
-     - model_agreement (open, the model is not built yet)
+     - model_agreement, printed by the ``channel`` bench
    * - DR-5
      - After a supply ramp the gates sit where charge sharing left them; the pseudo-resistors need
        seconds to move them, and every bench reads a wrong operating point.
@@ -98,7 +98,8 @@ the item stands in ``signoff/pending``.
      - High-ohmic bias noise.
      - minor
      - Pseudo-resistors of at least 3e11 Ohm at ff, 85 C.
-     - the model's noise input (open)
+     - the ``model`` bench's bias noise, 4 k T Re(Z) of each gate node with the MEMS
+       capacitance, an input of row sndr
    * - minor
      - ngspice's gmin rivals the pseudo-resistors.
      - minor
@@ -124,7 +125,7 @@ the item stands in ``signoff/pending``.
      - minor
      - clk_ss and mclk asynchronous; the frame marker and output register crossings carry
        exceptions with reasons; no logic uses the falling clk_ss edge.
-     - flow slack rows (open)
+     - flow slack rows
    * - minor
      - Extraction renumbers devices, so noise terms can be lost.
      - minor
@@ -141,7 +142,7 @@ the item stands in ``signoff/pending``.
      - Ring phase noise cannot come from .noise of a ring that does not oscillate.
      - minor
      - See R2-2.
-     - the model (open)
+     - the ``model`` bench
    * - R2-1
      - One clk_ss buffer drives the samplers directly and the logic through a synthesised tree.
        At the fast corner a sampler output can change before a logic flip-flop sees the same
@@ -150,7 +151,7 @@ the item stands in ``signoff/pending``.
      - The flow's SDC constrains the sampler outputs against the clk_ss root with minimum and
        maximum input delays from the sampler's simulated clock-to-output times, so the flow
        repairs hold.
-     - flow_hold_slack (open, the flow is not built yet)
+     - flow_hold_slack
    * - R2-2
      - Ring noise taken from a seeded transient is numerical only, because ngspice's devices are
        silent in transient. Ring flicker noise, which moves the frequency in band, is left out
@@ -159,7 +160,7 @@ the item stands in ``signoff/pending``.
      - The model takes ring thermal and flicker noise from .noise on the ring devices at several
        bias points, turned into frequency noise with simulated sensitivities, and labels it an
        estimate.
-     - row sndr (open, the model is not built yet)
+     - row sndr; the ``model`` bench prints the ring noise as an estimate
    * - R2-3
      - Stepping the nine DC points with alterparam and reset can redraw the mismatch at each
        point, and a slope through nine independent draws hides most of the Kvco spread.

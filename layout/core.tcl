@@ -140,14 +140,15 @@ proc track_index {stack net direction} {
 # gate pad 0.13 um above the channel.
 proc outline {device} {
     lassign $device model w l
-    if {$model eq "res"} {return {0.71 -23.3 23.3}}
+    if {$model eq "res"} {return [list 0.71 [expr {-$l / 2.0 - 2.1}] [expr {$l / 2.0 + 2.1}]]}
     list [expr {$l / 2.0 + 0.29}] [expr {-$w / 2.0 - 0.25}] [expr {$w / 2.0 + 0.5}]
 }
 
 proc terminals {device x y} {
     lassign $device model w l first second third
     if {$model eq "res"} {
-        return [list [list $first $x [expr {$y + 22.2}] up] [list $second $x [expr {$y - 22.2}] down]]
+        set end [expr {$l / 2.0 + 1.0}]
+        return [list [list $first $x [expr {$y + $end}] up] [list $second $x [expr {$y - $end}] down]]
     }
     set side [expr {$l / 2.0 + 0.145}]
     list [list $first [expr {$x + $side}] [expr {$y - 0.17}] down] \
