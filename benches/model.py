@@ -3,6 +3,7 @@
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ WARMUP = 64                  # outputs before the record, past reset and the CIC
 RECORD = 153600              # 50 ms, a whole period of 20 Hz and 50 of the tone
 CHECK_PERIODS = 400          # Icarus against Verilator on the same short record
 SEED = 20261221
+SWEEP_RUNS = 4               # model runs side by side, one thread each
 
 
 def main():
@@ -29,12 +31,17 @@ def main():
     folder = conditions["dir"]
     channel.compile_logic(folder)
 
-    code = channel.search(folder, conditions)
+    # The core's runs and the model's build do not depend on the code, so they run beside the search.
+    with ThreadPoolExecutor(2) as pool:
+        core_runs = pool.submit(core_parameters, folder, conditions)
+        built = pool.submit(blocks.build_model, folder)
+        code = channel.search(folder, conditions)
+        (where, text), (frequency, noise) = core_runs.result()
+        binary = built.result()
     clock = blocks.clock_parameters(folder, code, conditions["vdd"])
     print(f"code = {code}")
     print("edges_ns = " + " ".join(f"{value * 1e9:.2f}" for value in clock["edges"]))
 
-    where, text = blocks.run_deck(folder, "curve", blocks.curve_body(conditions), conditions)
     curve = blocks.curve_parameters(where, text, conditions["vdd"])
     for side, offset in zip("pn", curve["offsets"]):
         print(f"gate_offset_{side}_mv = {offset:.4f}")
@@ -43,7 +50,6 @@ def main():
         print(f"lag_{ring}_ns = {curve[ring]['lag'] * 1e9:.2f}")
         print(f"readout_delay_{ring}_ns = {curve[ring]['delay'] * 1e9:.2f}")
 
-    frequency, noise = blocks.noise_parameters(folder, conditions)
     for block, density in noise.items():
         print(f"noise_{block}_uv = {blocks.a_weighted_uv(frequency, density):.3f}")
     print("The ring's noise is an estimate: .noise of the rings held at their DC operating point at three biases.")
@@ -53,23 +59,24 @@ def main():
     print(f"noise_total_uv = {blocks.a_weighted_uv(frequency, total):.3f}")
     print(f"noise_fit_uv = {blocks.a_weighted_uv(frequency, modelled):.3f}")
     blocks.write_parameters(folder / "model.par", clock, curve, fit)
-    simulated_cpu = cpu_seconds()
-
-    binary = blocks.build_model(folder)
     check = [f"+periods={CHECK_PERIODS}", f"+amplitude_dbfs={SPECTRUM_AMPLITUDE}", f"+tone_hz={TONE}", f"+seed={SEED}"]
     fast = blocks.run_model(folder, binary, "check_verilator", check)
     slow = blocks.run_model(folder, binary, "check_icarus", check, icarus=True)
     if fast[1].shape != slow[1].shape or np.any(fast[1] != slow[1]):
         raise BenchError("the model gives other words in Verilator than in Icarus")
 
-    sweep = []
-    for amplitude in AMPLITUDES:
-        name = f"tone_{amplitude}dbfs"
-        _, codes = blocks.run_model(folder, binary, name, [f"+periods={WARMUP + RECORD + 8}",
+    def tone(amplitude):
+        _, codes = blocks.run_model(folder, binary, f"tone_{amplitude}dbfs", [f"+periods={WARMUP + RECORD + 8}",
                                     f"+amplitude_dbfs={amplitude}", f"+tone_hz={TONE}", f"+seed={SEED}"])
         record = codes[WARMUP:WARMUP + RECORD]
         if record.size != RECORD:
             raise BenchError(f"the model gave {codes.size} outputs at {amplitude} dBFS")
+        return record
+
+    with ThreadPoolExecutor(SWEEP_RUNS) as pool:
+        records = list(pool.map(tone, AMPLITUDES))
+    sweep = []
+    for amplitude, record in zip(AMPLITUDES, records):
         value = sndr.sndr_dba(record, TONE, RATE)
         print(f"sndr_{abs(amplitude)}dbfs_dba = {value:.2f}")
         sweep.append((amplitude, value))
@@ -79,9 +86,14 @@ def main():
     np.savetxt(folder / "sweep.csv", np.array(sweep), fmt="%.3f", delimiter=",", header="amplitude_dbfs,sndr_dba")
     best, where_best = sndr.peak(sweep)
     print(f"sndr_peak_at_dbfs = {where_best}")
-    print(f"model_cpu_seconds = {cpu_seconds() - simulated_cpu:.0f}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     print(f"sndr_peak_dba = {best:.2f}")
+
+
+def core_parameters(folder, conditions):
+    """The core's DC points and its noise at the corner."""
+    curve_run = blocks.run_deck(folder, "curve", blocks.curve_body(conditions), conditions)
+    return curve_run, blocks.noise_parameters(folder, conditions)
 
 
 def cpu_seconds():

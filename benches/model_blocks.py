@@ -25,6 +25,9 @@ BAND = (20.0, 20e3)
 # a device's own total, not its parts (1overf, id, rd ...), which ngspice lists beside it
 TOTAL = re.compile(r"^onoise\.m\..*\.msky130_fd_pr__\w+$|^onoise_r\..*\.(rbody|rhead)$")
 RING_NETS = {f"{ring}{side}{k}" for ring in "pn" for side in "pn" for k in range(8)}
+CORE = ["xcore vdd inp inn ibias rst_n top_p top_n",
+        "+ pp7 pp6 pp5 pp4 pp3 pp2 pp1 pp0 pn7 pn6 pn5 pn4 pn3 pn2 pn1 pn0",
+        "+ np7 np6 np5 np4 np3 np2 np1 np0 nn7 nn6 nn5 nn4 nn3 nn2 nn1 nn0 vss core"]
 MODEL_SOURCES = ["rtl/cic2.sv", "rtl/pintail_logic.sv", "rtl/ring_decoder.sv", "rtl/test_counters.sv",
                  "model/ring_readout.sv", "model/pintail_model.sv"]
 
@@ -55,9 +58,7 @@ def core_lines(conditions, mems=True):
         f"vsupply vdd_source 0 pwl(0 0 1u {vdd})", "rsupply vdd_source vdd 1", "cdecouple vdd 0 1n", "vss vss 0 0",
         "ibias 0 ibias pwl(0 0 1u 1u)", "rbias ibias 0 100meg",
         f"vreset reset_source 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 5e-9:.4e} {vdd})", "rreset reset_source rst_n 1k",
-        "xcore vdd inp inn ibias rst_n top_p top_n",
-        "+ pp7 pp6 pp5 pp4 pp3 pp2 pp1 pp0 pn7 pn6 pn5 pn4 pn3 pn2 pn1 pn0",
-        "+ np7 np6 np5 np4 np3 np2 np1 np0 nn7 nn6 nn5 nn4 nn3 nn2 nn1 nn0 vss core",
+        *CORE,
     ]
     if mems:
         lines += ["cmems_p mems_p inp 1p", "cmems_n mems_n inn 1p"]
@@ -155,15 +156,17 @@ def curve_parameters(where, text, vdd):
 
 # Noise
 
+def static_core(vdd):
+    """The core on a steady supply and reference, out of reset."""
+    return [f"vsupply vdd 0 {vdd}", "vss vss 0 0", "ibias 0 ibias 1u", f"vreset rst_n 0 {vdd}", *CORE]
+
+
 def noise_body(conditions, bias):
     """.noise of the core with its gates driven about vcm, at a differential bias."""
     node = vcm(conditions["netlist"])
     vdd = conditions["vdd"]
     return [
-        f"vsupply vdd 0 {vdd}", "vss vss 0 0", "ibias 0 ibias 1u", f"vreset rst_n 0 {vdd}",
-        "xcore vdd inp inn ibias rst_n top_p top_n",
-        "+ pp7 pp6 pp5 pp4 pp3 pp2 pp1 pp0 pn7 pn6 pn5 pn4 pn3 pn2 pn1 pn0",
-        "+ np7 np6 np5 np4 np3 np2 np1 np0 nn7 nn6 nn5 nn4 nn3 nn2 nn1 nn0 vss core",
+        *static_core(vdd),
         f"vdiff diff 0 dc {bias:.5f} ac 1",
         f"bdrive_p inp 0 v = v({node}) + 0.5 * v(diff)",
         f"bdrive_n inn 0 v = v({node}) - 0.5 * v(diff)",
@@ -181,10 +184,7 @@ def bias_body(conditions):
     """
     vdd = conditions["vdd"]
     return [
-        f"vsupply vdd 0 {vdd}", "vss vss 0 0", "ibias 0 ibias 1u", f"vreset rst_n 0 {vdd}",
-        "xcore vdd inp inn ibias rst_n top_p top_n",
-        "+ pp7 pp6 pp5 pp4 pp3 pp2 pp1 pp0 pn7 pn6 pn5 pn4 pn3 pn2 pn1 pn0",
-        "+ np7 np6 np5 np4 np3 np2 np1 np0 nn7 nn6 nn5 nn4 nn3 nn2 nn1 nn0 vss core",
+        *static_core(vdd),
         "cmems_p inp 0 1p", "cmems_n inn 0 1p",
         "iprobe_p 0 inp dc 0 ac 1", "iprobe_n 0 inn dc 0 ac 0",
         # The gates hang on the pseudo-resistors alone here, so gmin must stay far below them.

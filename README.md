@@ -188,7 +188,8 @@ running only up to 1.35, so the fault was caught at every corner.
 ## Set-up
 
 Two commands do all set-up on a fresh machine with the project's tools (ngspice, xschem, Magic,
-KLayout, netgen, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and `signoff`):
+KLayout, netgen, Icarus Verilog, Verilator, OpenROAD with the stock flow scripts under
+`$FLOW_HOME`, Yosys, the SKY130 kit under `$PDK_ROOT` and `signoff`):
 
 | What | Command |
 |---|---|
@@ -217,9 +218,11 @@ corners (doc/crossed_corners.rst).
 |---|---|
 | `xschem/` | leaf cells, one schematic and symbol each |
 | `spice/` | hand-written levels above them: `core.spice`, `readout.spice`, `clock.spice`, `channel.spice` |
-| `rtl/`, `tb/` | synthesisable logic, its d_cosim wrapper for the channel bench and the decoder's directed cases |
-| `benches/` | ngspice decks, their post scripts, the channel and code-hold command benches and the slice comparison |
-| `scripts/`, `tests/` | measurement code (raw files, phase counts, frequency, step evenness, HD3, A-weighting, flip-flop toggles, CIC model, unit headroom, slice comparison), the finger merge and the CPU table, and their tests; `tests/cases/` holds the decoder's listed misses and the crossed corners |
+| `rtl/`, `tb/` | synthesisable logic, its d_cosim wrapper for the channel bench, the decoder's directed cases, the logic bench and the reset test |
+| `model/` | the SystemVerilog real-number model of the channel and its ring readout |
+| `flow/` | the flow script, its ORFS configuration, the SDC template and the sampler timing deck |
+| `benches/` | ngspice decks, their post scripts, the channel, code-hold, model and logic command benches and the slice comparison |
+| `scripts/`, `tests/` | measurement code (raw files, phase counts, frequency, step evenness, HD3, A-weighting, flip-flop toggles, CIC model, unit headroom, slice comparison, SNDR), the finger merge, the CPU table and the datasheet plots, and their tests; `tests/cases/` holds the decoder's listed misses and the crossed corners |
 | `layout/` | Magic Tcl scripts of the core and the ring cell |
 | `signoff/` | the configurations, the locked limits copy and the open items |
 | `doc/` | design review table, design notes, crossed corners |
