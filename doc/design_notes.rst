@@ -755,3 +755,18 @@ Shorter mismatch points
    ``signoff sim ... mismatch --samples 3``) every ring started and every curve was monotonic,
    Kvco read 10.966 to 11.033 MHz/V with sigma/mean 0.31%, and the gates sat at most 0.62 mV off
    vcm before the stimulus.
+
+Halved degeneration not caught by the SNDR row
+   The planted fault halves each half's degeneration resistor. In the local ``.ci/run`` of
+   1a11166 the model's peak SNDR read 75.81 / 75.46 / 75.12 dB under it (tt / slow / fast)
+   against 76.20 / 74.39 / 75.60 dB clean. With half the resistor the transconductance rises, so
+   the input noise falls (5.33 to 4.36 uV at tt) as HD3 rises, and the peak, near -10 dBFS where
+   noise dominates, hardly moves. The SNDR at 0 dBFS falls from 59.46 to 57.02 dB at tt. The
+   fault stays in the configuration as a listed miss.
+
+Noise of the high-ohmic bias at the fast corner
+   The plan asked for pseudo-resistors of at least 3e11 Ohm at ff, 85 C, to keep their noise near
+   5 uV with a 1 pF MEMS, and they reach about 8.3e10 Ohm there. The model now carries that noise
+   (4 k T Re(Z) of each gate node): 4.48 uV A-weighted at fast, 0.25 uV at tt and 0.15 uV at
+   slow, and the peak SNDR at fast is 75.60 dB with it (local ``.ci/run`` of 1a11166), so the
+   open item on the pseudo-resistance is closed.

@@ -45,7 +45,7 @@ def transfer_curve(run, out, label):
     figure.savefig(out / "transfer_curve.png", dpi=110)
 
 
-def noise_density(run, out, label, netlist):
+def noise_density(run, out, label, netlist, kelvin=300.15):
     groups = model_blocks.core_groups(netlist)
     ring = []
     for index, bias in enumerate(model_blocks.NOISE_BIASES):
@@ -56,8 +56,12 @@ def noise_density(run, out, label, netlist):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog(frequency, np.sqrt(transconductor) * 1e9, label="transconductor and degeneration")
     axes.loglog(frequency, np.sqrt(np.mean(ring, axis=0)) * 1e9, "--", label="rings (estimate)")
+    impedance = [rawfile.read(run / "bias" / f"impedance_{side}.raw") for side in "pn"]
+    resistance = np.real(impedance[0]["v(inp)"]) + np.real(impedance[1]["v(inn)"])
+    axes.loglog(frequency, np.sqrt(model_blocks.thermal_density(resistance, kelvin)) * 1e9, ":",
+                label="high-ohmic bias, 4 k T Re(Z)")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_ylabel("noise at the pins (nV/rtHz)")
     axes.set_xlim(10, 1e5)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
@@ -92,7 +96,8 @@ def spectrum(run, out, label):
     axes.set_ylabel("dB below the tone, per bin")
     axes.set_ylim(-160, 5)
     axes.grid(alpha=0.3, which="both")
-    note(axes, label + f", {record.size} outputs, Blackman-Harris, SNDR {sndr.sndr_dba(record, TONE, RATE):.1f} dB(A)")
+    axes.set_title(f"-6 dBFS, {record.size} outputs, SNDR {sndr.sndr_dba(record, TONE, RATE):.1f} dB(A)", fontsize=8)
+    note(axes, label)
     figure.tight_layout()
     figure.savefig(out / "spectrum_minus6dbfs.png", dpi=110)
 

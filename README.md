@@ -31,9 +31,9 @@ Magic extracts it from `layout/core.tcl` (C only), with each group of parallel f
 one device with m = mult = N (`make merged`). The other blocks are schematics with estimated wire
 loads, and the kit's standard cells come extracted from the kit's layouts. signoff labels such
 rows "met on the schematic" because those other blocks are schematics. The extracted column
-gives the local `.ci/run` on a clean clone of revision ec1065a on 2026-12-21 (SIGNOFF OPEN on
-`signoff/pintail.toml` with only the model, logic and flow rows open, SIGNOFF PASS on the other
-two). The schematic column keeps the local `.ci/run` of revision b19d84f on 2026-12-20, whose
+gives the local `.ci/run` on a clean clone of revision 1a11166 on 2026-12-21 (SIGNOFF OPEN on
+`signoff/pintail.toml`, where every row is met and only the planted fault degeneration_halved is
+open as a listed miss, SIGNOFF PASS on the other two). The schematic column keeps the local `.ci/run` of revision b19d84f on 2026-12-20, whose
 benches simulated the core's schematic. Corners: tt is typical, 1.8 V, 27 C; slow is ss, 1.5 V,
 -20 C, resistors and capacitors high; fast is ff, 1.98 V, 85 C, low.
 
@@ -41,18 +41,21 @@ benches simulated the core's schematic. Corners: tt is typical, 1.8 V, 27 C; slo
 |---|---|---|---|---|
 | function_typical, code_agreement | at most 1 LSB | 1.000 / 1.000 / 1.000 LSB | 1.000 / 1.000 / 1.000 LSB | channel, 100 master periods in four segments |
 | missed_cycles | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | channel |
-| output_agreement (own row) | at most 16 codes | 7 / 7 / 3 codes | not built | channel |
+| output_agreement (own row) | at most 16 codes | 7 / 8 / 4 codes | not built | channel |
 | hd3 at -6 dBFS | at most -60 dBc | -73.01 / -70.04 / -73.33 dBc | -73.3 / -69.9 / -73.3 dBc | curve |
 | shifter_crossings (own row) | 0 lost crossings | 0 / 0 / 0 | 0 / 0 / 0 | curve |
 | input_noise, A-weighted, GM and degeneration | at most 12 uVrms | 2.660 / 2.386 / 2.883 uV | 2.66 / 2.38 / 2.89 uV | noise (.noise estimate) |
 | startup | 2 rings | 2 / 2 / 2 | 2 / 2 / 2 | startup |
-| power | at most 300 uW | 226.29 uW (tt) | 230.5 uW (tt) | power (whole channel at zero input, code 16) |
-| mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | 40 of 40, 40 of 40, 0.18% (slow) | 40 of 40, 40 of 40, 0.21% (slow) | mismatch, 40 seeds |
-| code_hold_edges, code_hold_pulse (own rows) | 0 periods, at least 5 ns | 0, 15.62 / 15.65 / 15.51 ns | 0, 15.54 / 15.73 / 15.47 ns | code_hold (no core in this bench) |
-| model_agreement, sndr | 0.5% FS, 66 dB | open | open | the model is not built yet |
+| power | at most 300 uW | 226.13 uW (tt) | 230.5 uW (tt) | power (whole channel at zero input, code 16) |
+| mismatch_start, mismatch_monotonic, mismatch_kvco | 1, 1, sigma/mean at most 3% | 40 of 40, 40 of 40, 0.17% (slow) | 40 of 40, 40 of 40, 0.21% (slow) | mismatch, 40 seeds |
+| code_hold_edges, code_hold_pulse (own rows) | 0 periods, at least 5 ns | 0, 15.53 / 15.65 / 15.50 ns | 0, 15.54 / 15.73 / 15.47 ns | code_hold (no core in this bench) |
+| model_agreement | at most 0.5% FS | 0.196 / 0.328 / 0.096% FS | not built | channel, model on the channel's pin voltage, means over 16 outputs on each ramp |
+| sndr, peak A-weighted | at least 66 dB | 76.20 / 74.39 / 75.60 dB | not built | model (real-number model with each corner's parameters) |
+| logic_bench, logic_reset | 0 failures, 0 unknown bits | 0 of 59 cases failed, 0 unknown bits | not built | logic (Icarus, RTL) |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, 0 | 8.03 ns, 0.152 ns, 0 | not built | flow (stock OpenROAD flow, slow and fast libraries, 5% derate) |
 
-The stretch row hd3_stretch (at most -70 dBc) is met at every corner on the extracted core, by
-0.04 dB at slow. The power deck runs code 16, which draws about 1.4 times the IDAC current of the
+The stretch rows hd3_stretch (at most -70 dBc) and sndr_stretch (at least 72 dB) are met at
+every corner on the extracted core, hd3_stretch by 0.04 dB at slow. The power deck runs code 16, which draws about 1.4 times the IDAC current of the
 codes that the search picks, so its figure errs high.
 
 The channel bench decodes every sampling edge of the 100 master periods within 1 LSB of the
@@ -68,38 +71,107 @@ The bench also runs a bit-true model of the CIC2 by 8 over the difference of the
 step counts, with the logic's valid flags and frame markers, and compares dout with it at every
 strobe. One LSB of running n - p count error moves dout by up to 16 codes, which is the bound of
 the row output_agreement. The same model run on the logic's own advances gave dout exactly at
-every strobe. The decoders gave their first valid advance 5 / 7 / 5 edges after the release.
+every strobe. The decoders gave their first valid advance 5 / 5 / 5 edges after the release.
 
 The 100 periods run as four segments of 25 (+full scale then zero, -full scale then zero, and a
 ramp over each half of the range), each from its own supply ramp, a settle of 2.5 us and a reset
 release, side by side with one ngspice thread each, at reltol 5e-3, trtol 1 and a 0.25 ns step
-limit. Its code search chose code 9 / 10 / 8 (tt / slow / fast) with tau 17.00 / 17.64 /
-17.33 ns, a shortest clk_ss pulse of 16.57 / 16.26 / 16.69 ns and a largest gap between rising
-edges of 61.2 / 57.6 / 59.6 ns. The gates sat 0.24 / 0.78 / -0.04 mV off vcm before the stimulus.
+limit. Its code search chose code 9 / 10 / 8 (tt / slow / fast) with tau 17.00 / 17.63 /
+17.31 ns, a shortest clk_ss pulse of 16.53 / 16.26 / 16.89 ns and a largest gap between rising
+edges of 61.0 / 57.5 / 59.5 ns. The gates sat 0.08 / 0.89 / -0.03 mV off vcm before the stimulus.
 Ring p ran at 3.89, 5.35 and 6.80 MHz at +full scale, zero and -full scale at tt.
+
+### Model
+
+`model/pintail_model.sv` is a real-number model of the whole channel in SystemVerilog. Each
+ring's frequency follows the transfer curve of the transistor core at the corner, a polynomial of
+degree 5 over the pin voltage fitted to 9 DC points, through the core's own first-order lag, and
+its phase is the integral of that frequency. The samplers see each ring one level-shifter delay
+late, at the rising clk_ss edges of the clock generator at the code that the search chose
+(non-uniform, eight a master period), and the model hands the Gray word and both extension bits
+(`model/ring_readout.sv`) to the logic's own RTL, which decodes, subtracts and decimates them as
+in the chip. Three noise sources enter each ring's input, each from a seed of its own: white,
+flicker (17 one-pole processes an octave apart) and the high-ohmic bias (one pole at 1 Hz), with
+levels fitted to the sum of the noise densities that the bench simulates.
+
+The model bench (`benches/model.py`) makes every parameter at its corner: the code search on the
+transistor clock generator (the channel bench's own search), the core's 9 DC points with its
+level shifters as load (curve, lag after each input step and readout delay), .noise of the core
+with its gates driven about vcm at -125, 0 and +125 mV (transconductor and degeneration at zero,
+ring devices averaged over the three), and the gate nodes' impedance with 1 pF of MEMS for the
+high-ohmic bias, whose noise is 4 k T Re(Z) because ngspice's .noise gives the pseudo-resistors
+almost none at zero current. The ring noise is an estimate, taken from .noise of the rings held at
+their DC operating point. The model then runs a 1 kHz tone at 13 amplitudes from -60 to 0 dBFS,
+each a record of 153,600 outputs (50 ms), in Verilator, and `scripts/sndr.py` takes the
+A-weighted SNDR over 20 Hz to 20 kHz (Blackman-Harris window). A 400-period record is also run in
+Icarus in every bench run and must give the same words.
+
+In the local `.ci/run` of 1a11166 (merged extracted core) the model bench read:
+
+| Corner | Code | Peak SNDR (at -10 dBFS) | SNDR at -6 / 0 dBFS | Noise at the pins: GM and degeneration, rings (estimate), high-ohmic bias, sum | Lag, readout delay |
+|---|---|---|---|---|---|
+| tt | 9 | 76.20 dB | 71.76 / 59.46 dB | 2.661, 4.610, 0.251, 5.329 uV | 16.2, 9.2 ns |
+| slow | 10 | 74.39 dB | 68.24 / 56.01 dB | 2.387, 4.905, 0.145, 5.457 uV | 15.4, 20.1 ns |
+| fast | 8 | 75.60 dB | 71.60 / 59.51 dB | 2.884, 4.466, 4.475, 6.949 uV | 17.8, 3.5 ns |
+
+Noise figures are A-weighted over 20 Hz to 20 kHz. The peak lies near -10 dBFS at every corner,
+where the noise (about 90 dB below full scale at tt) and HD3 meet. The high-ohmic bias matters only at
+fast, where the pseudo-resistors fall to about 8.3e10 Ohm at 85 C.
+
+The channel bench checks the model against the transistors (row model_agreement). Beside its
+four segments it runs the same DC points of the core as the model bench, then runs the model on
+the pin voltage that the channel run itself recorded, with the clock edges of its own code search
+and no noise, and compares the mean dout over 16 outputs on each ramp, from the fifth output
+after the ramp starts. The error is taken against the full-scale output of the curve (127.3 /
+114.3 / 129.7 codes): 0.196 / 0.328 / 0.096% (tt / slow / fast), the worst of the two ramps.
+
+### Logic and flow
+
+The logic bench (`benches/logic.py`) runs the decoder's 49 directed cases and 10 cases of the
+whole logic around the model's ring readout in Icarus: dout at every strobe against the bench's
+own CIC2 of the true step counts (with steps, full-scale inputs and advances up to 28 steps an
+edge), the late flag, periods of 7 and 9 edges, and the test frame's marker, flags and step sums.
+The reset test checks every output bit for x or z at every clock edge from reset through release
+with test_en high and low. All 59 cases passed and no output bit was unknown. The planted fault
+decoder_gray_bit_swapped fails all 59.
+
+`flow/run.sh` first simulates the transistor sampler's clock-to-output time at ss, 1.5 V, -20 C
+and ff, 1.98 V, 85 C (0.575 and 0.110 ns with 10 fF) and writes them into the SDC as the maximum
+and minimum input delay of the sampler words against the clk_ss root. It then runs the kit's
+stock OpenROAD flow on sky130hd with the slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C)
+libraries and a 5% derate: clk_ss at its shortest period of 20 ns, mclk at 325.52 ns, the two
+asynchronous, with the designed crossings (reset synchronisers, frame marker, late flag, test
+frame toggle, output register) listed in the SDC. The routed logic has a worst setup slack of
+8.03 ns, a worst hold slack of 0.152 ns and no routing violation. The kit has no library at
+1.5 V or above 1.95 V, so the slow library lies below the supply range and the fast one 30 mV
+short of 1.98 V.
+
 
 ### CPU
 
-The same local `.ci/run` took 5,506 s of wall time and 40,863 s of user and 206 s of system CPU
-on eight cores. `.ci/run` samples the CPU of every ngspice process from /proc and prints it by
-configuration, bench and corner:
+The same local `.ci/run` of 1a11166 took 6,206 s of wall time and 45,646 s of user and 301 s of
+system CPU on eight cores. `.ci/run` samples the CPU of every ngspice process from /proc and
+prints it by configuration, bench and corner (CPU seconds):
 
 | Configuration | Bench | tt | slow | fast | Longest single run |
 |---|---|---|---|---|---|
-| pintail | channel (code search and four segments) | 9,486 | 8,688 | 9,481 | 2,230 (a segment at fast) |
-| pintail | mismatch (40 samples) | | 6,930 | | 197 |
-| pintail | code_hold | 974 | 944 | 799 | 129 |
-| pintail | curve | 474 | 352 | 478 | 478 |
-| pintail | power | 464 | | | 464 |
-| pintail | startup | 197 | 158 | 187 | 197 |
-| pintail | fault ring_feedforward_miswired (startup) | 91 | 58 | 106 | 106 |
+| pintail | channel (code search, four segments, the core's DC points for the model) | 9,375 | 8,423 | 9,401 | 2,166 (a segment at fast) |
+| pintail | mismatch (40 samples) | | 5,029 | | 136 |
+| pintail | code_hold | 1,213 | 1,167 | 976 | 154 |
+| pintail | model (code search, DC points, .noise and .ac of the core) | 1,034 | 910 | 844 | 247 |
+| pintail | fault degeneration_halved (model) | 1,033 | 889 | 633 | 277 |
+| pintail | power | 471 | | | 471 |
+| pintail | curve | 419 | 315 | 410 | 419 |
+| pintail | startup | 182 | 154 | 186 | 186 |
+| pintail | fault ring_feedforward_miswired (startup) | 135 | 70 | 165 | 165 |
+| pintail | flow (sampler delays) | 31 | | | 16 |
 | pintail | noise | 2 | 2 | 2 | 2 |
-| crossed | curve at fs_1v5_cold and fs_1v5_hot | | | | 358 and 346 |
-| core | noise | 3 | 3 | 4 | 4 |
+| crossed | curve at fs_1v5_cold and fs_1v5_hot | | | | 314 and 314 |
+| core | noise | 3 | 4 | 4 | 4 |
 
-ngspice took 40,586 CPU seconds in all. The channel's segments are CI's longest path, and the
-longest took 37 CPU minutes. The total is 1,069 s over the 40,000 s that would leave room for the
-model and the flow (open item ci_time).
+ngspice took 44,107 CPU seconds in all; the model in Verilator, the logic in Icarus and the flow
+add the rest. The faults run after every other check, so the model bench under its planted fault
+(about 9 minutes) ends CI. The total is 5,947 s over the 40,000 s of the plan (open item ci_time).
 
 ### Crossed corners
 
@@ -209,8 +281,9 @@ test` runs the configurations `signoff/pintail.toml` (the channel), `signoff/cro
 crossed corners) and `signoff/core.toml` (the drawn core) side by side.
 
 Runs outside CI: `make slices` compares the channel run's settings with a tight reference on
-6-period slices (doc/design_notes.rst), and `make crossed` runs the short benches at crossed
-corners (doc/crossed_corners.rst).
+6-period slices (doc/design_notes.rst), `make crossed` runs the short benches at crossed corners
+(doc/crossed_corners.rst), and `make plots PLOT_RUN=...` draws the datasheet's plots
+(`doc/datasheet.rst`) from a run folder of the model bench, with matplotlib in a venv of its own.
 
 ## Layout of the repository
 
