@@ -23,8 +23,9 @@ LVT pseudo-resistor too leaky
 
 Pseudo-resistance short of 3e11 Ohm at ff, 85 C
    One minimum diffusion at zero bias is already about 1.5e11 Ohm in the kit's model at 85 C, and
-   each gate carries two of them. The bias reaches 8.3e10 Ohm at the fast corner. This is open; the
-   high-ohmic bias noise it implies is an input of the model, not a row of its own.
+   each gate carries two of them. The bias reaches 8.3e10 Ohm at the fast corner. The noise it
+   implies is an input of the model, which carries it (see "Noise of the high-ohmic bias at the
+   fast corner" below).
 
 Slow settling under reset at the slow corner
    vcm is only 0.45 V at ss, -20 C, so a pfet reset switch is subthreshold there, and the 4 uA
