@@ -61,7 +61,8 @@ Pins
        period and read on the next rising mclk
    * - dout_strobe
      - output
-     - high for four sampling edges after each dout update (see the open items)
+     - rises with each dout update and stays high through the next rising mclk; low in reset
+       and from the first sampling edge of each master period to the update
    * - test_sdo
      - output
      - serial test frame, one bit per rising mclk
@@ -180,8 +181,12 @@ slow is ss, 1.5 V, -20 C; fast is ff, 1.98 V, 85 C.
      - RTL in Icarus
    * - Routed logic: setup slack, hold slack, routing violations
      - at least 0 ns, 0 ns, 0
-     - 8.03 ns, 0.152 ns, 0
+     - 8.03 ns, 0.152 ns, 0 (5.69 ns, 0.191 ns, 0 with the dout_strobe change below)
      - stock OpenROAD flow, slow and fast libraries, 5% derate
+
+After that run, dout_strobe was made to stay high through the rising mclk at which dout is read.
+The logic bench passed again and the flow was rerun on that revision (``signoff sim``), as the
+table notes.
 
 The rest frequency of both rings is 5.35 / 4.22 / 5.60 MHz, and full scale moves dout by 127 /
 114 / 130 codes. The level shifters report each ring crossing 6.5 to 15.0 / 10.6 to 34.3 / 2.3
@@ -190,8 +195,7 @@ to 15.9 ns late, which the model carries as a readout delay.
 Open items
    ``signoff/pending`` lists what is not met. Of the planted faults, the halved degeneration
    resistor is not caught by the SNDR row: the peak SNDR moves by less than 1.1 dB, because the
-   noise falls as the distortion rises. ``dout_strobe`` is low at every rising mclk, where the pin
-   table says that dout is read, so a reader must take dout at each rising mclk without it.
+   noise falls as the distortion rises.
 
 Test mode
 ---------

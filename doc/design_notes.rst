@@ -771,3 +771,11 @@ Noise of the high-ohmic bias at the fast corner
    (4 k T Re(Z) of each gate node): 4.48 uV A-weighted at fast, 0.25 uV at tt and 0.15 uV at
    slow, and the peak SNDR at fast is 75.60 dB with it (local ``.ci/run`` of 1a11166), so the
    open item on the pseudo-resistance is closed.
+
+dout_strobe low where dout is read
+   The strobe rose at the update after the second sampling edge of a master period and fell four
+   edges later, about half way through the period, so a reader sampling dout at the next rising
+   mclk, as the pin table says, always saw it low (found while the flow's SDC was written). It
+   now stays high for six more edges, through the next rising mclk, and falls at the first edge
+   of the period, so every output still gives a rising edge. After a period of only seven edges
+   it stays high into the next output, and the logic bench allows that.

@@ -38,8 +38,10 @@ module cic2 (
                 comb1        <= integrator2 - sampled;
                 comb1_last   <= comb1;
                 dout         <= comb1 - comb1_last;
+                // High through the next rising mclk, where dout is read, and low again from the
+                // frame's first edge, so each new output still gives a rising edge.
                 dout_strobe  <= 1'b1;
-                strobe_count <= 3'd3;
+                strobe_count <= 3'd6;
             end else if (strobe_count != 0) begin
                 strobe_count <= strobe_count - 1'b1;
             end else begin

@@ -194,7 +194,8 @@ module logic_bench;
         fresh = dout_strobe === 1'b1 && strobe_last !== 1'b1;
         j     = frames - 1;
         if (frames > 0 && frame_edge[j] == e - 1) begin
-            if (!fresh)
+            // After a period of fewer than eight edges the strobe is still high from the last output.
+            if (!fresh && (j < 1 || length_of(j) >= 8))
                 case_error($sformatf("no strobe after the marker at edge %0d", e - 1));
             if (j >= 1) begin
                 edge_checks = edge_checks + 1;

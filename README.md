@@ -132,19 +132,25 @@ whole logic around the model's ring readout in Icarus: dout at every strobe agai
 own CIC2 of the true step counts (with steps, full-scale inputs and advances up to 28 steps an
 edge), the late flag, periods of 7 and 9 edges, and the test frame's marker, flags and step sums.
 The reset test checks every output bit for x or z at every clock edge from reset through release
-with test_en high and low. All 59 cases passed and no output bit was unknown. The planted fault
-decoder_gray_bit_swapped fails all 59.
+with test_en high and low. In the local `.ci/run` of 1a11166 all 59 cases passed, no output bit
+was unknown, and under the planted fault decoder_gray_bit_swapped all 59 failed.
 
 `flow/run.sh` first simulates the transistor sampler's clock-to-output time at ss, 1.5 V, -20 C
-and ff, 1.98 V, 85 C (0.575 and 0.110 ns with 10 fF) and writes them into the SDC as the maximum
+and ff, 1.98 V, 85 C (0.575 and 0.110 ns with 10 fF in the local `.ci/run` of 1a11166) and writes them into the SDC as the maximum
 and minimum input delay of the sampler words against the clk_ss root. It then runs the kit's
 stock OpenROAD flow on sky130hd with the slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C)
 libraries and a 5% derate: clk_ss at its shortest period of 20 ns, mclk at 325.52 ns, the two
 asynchronous, with the designed crossings (reset synchronisers, frame marker, late flag, test
-frame toggle, output register) listed in the SDC. The routed logic has a worst setup slack of
+frame toggle, output register) listed in the SDC. In that run the routed logic had a worst setup slack of
 8.03 ns, a worst hold slack of 0.152 ns and no routing violation. The kit has no library at
 1.5 V or above 1.95 V, so the slow library lies below the supply range and the fast one 30 mV
 short of 1.98 V.
+
+After that CI run, dout_strobe was made to stay high through the rising mclk at which dout is
+read (`rtl/cic2.sv`, design notes). On that revision, outside CI, the logic bench again passed all
+59 cases with no unknown output bit (`benches/logic.py`), the model gave the CI run's words on
+its 400-period check at tt, and `signoff sim signoff/pintail.toml flow` read a worst setup slack
+of 5.69 ns, a worst hold slack of 0.191 ns and no routing violation.
 
 
 ### CPU
