@@ -104,10 +104,10 @@ Operating conditions
      -
      - pF
 
-A 1 pF MEMS and about 0.6 pF of pin capacitance divide the MEMS signal by 1.54 (measured in the
-curve bench), and full scale is stated at the pins. One LSB is one ring-phase step (1/16 of a
-ring cycle) per sampling edge. A DC input at full scale gives about 128 output codes at the
-typical corner.
+A 1 pF MEMS and about 0.6 pF of pin capacitance divide the MEMS signal by 1.54 (measured by the
+curve bench, design notes), and full scale is stated at the pins. One LSB is one ring-phase step
+(1/16 of a ring cycle) per sampling edge. A DC input at full scale gives about 127 output codes
+at the typical corner (the run of the table below).
 
 Performance
 -----------
