@@ -126,7 +126,7 @@ script-tests: $(VENV)/.done
 # tests/cases/decoder_misses lists it
 decoder-tests:
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/decoder_cases.vvp $(RTL) tb/decoder_cases.sv
+	iverilog -g2012 -Wall -o build/logic/decoder_cases.vvp $(RTL) model/readout_code.sv tb/decoder_cases.sv
 	bash tests/decoder_cases.sh build/logic/decoder_cases.vvp build/logic/decoder_cases.log tests/cases/decoder_misses
 
 # every configuration at once, each printed whole once all have ended

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from scripts import cic, phase_count, rawfile, toggles  # noqa: E402
+from common import BenchError  # noqa: E402
 
 PERIOD = 1 / 3.072e6
 FULL_SCALE = 0.25            # peak differential at the pins
@@ -56,10 +57,6 @@ LATENCY = 2
 # One LSB of error in the running n - p count moves the sum over a frame of eight edges by up to
 # 8, and dout, the difference of two frame sums, by up to 16.
 DOUT_BOUND = 16
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def corner():
@@ -648,7 +645,7 @@ def main():
     def dc_points():
         try:
             curve_run["run"] = model_blocks.run_deck(folder, "curve", model_blocks.curve_body(conditions), conditions)
-        except (BenchError, subprocess.SubprocessError) as error:
+        except (BenchError, subprocess.SubprocessError, OSError) as error:
             curve_run["error"] = error
     curve_thread = threading.Thread(target=dc_points)
     curve_thread.start()

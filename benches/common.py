@@ -1,4 +1,4 @@
-"""Pieces shared by the post scripts of the core benches."""
+"""Pieces shared by the benches' scripts."""
 import os
 import re
 import sys
@@ -16,6 +16,12 @@ GATE_LIMIT_MV = 2.0
 
 class PostError(RuntimeError):
     pass
+
+
+class BenchError(RuntimeError):
+    """A command bench that can't finish. It lives here, and not in the bench that raises it,
+    because a bench run as a script and the same file imported by another bench are two modules,
+    and one could not catch the other's error."""
 
 
 def folder():

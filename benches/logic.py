@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CODE = ROOT / "model" / "readout_code.sv"
 MODEL = ROOT / "model" / "ring_readout.sv"
 
 LOGIC_CASES = 10          # cases in tb/logic_bench.sv
@@ -105,9 +106,9 @@ def reset_unknown(text, instants=RESET_INSTANTS, rises=RESET_SDO_RISES):
 
 def main():
     folder = work_folder()
-    decoder = build(folder, "decoder_cases", [*RTL, ROOT / "tb" / "decoder_cases.sv"])
-    bench = build(folder, "logic_bench", [*RTL, MODEL, ROOT / "tb" / "logic_bench.sv"])
-    reset = build(folder, "logic_reset", [*RTL, MODEL, ROOT / "tb" / "logic_reset.sv"])
+    decoder = build(folder, "decoder_cases", [*RTL, CODE, ROOT / "tb" / "decoder_cases.sv"])
+    bench = build(folder, "logic_bench", [*RTL, CODE, MODEL, ROOT / "tb" / "logic_bench.sv"])
+    reset = build(folder, "logic_reset", [*RTL, CODE, MODEL, ROOT / "tb" / "logic_reset.sv"])
 
     decoder_failed, decoder_cases = decoder_failures(run(folder, "decoder_cases", decoder))
     logic_failed, logic_cases = logic_failures(run(folder, "logic_bench", bench))

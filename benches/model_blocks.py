@@ -29,7 +29,7 @@ CORE = ["xcore vdd inp inn ibias rst_n top_p top_n",
         "+ pp7 pp6 pp5 pp4 pp3 pp2 pp1 pp0 pn7 pn6 pn5 pn4 pn3 pn2 pn1 pn0",
         "+ np7 np6 np5 np4 np3 np2 np1 np0 nn7 nn6 nn5 nn4 nn3 nn2 nn1 nn0 vss core"]
 MODEL_SOURCES = ["rtl/cic2.sv", "rtl/pintail_logic.sv", "rtl/ring_decoder.sv", "rtl/test_counters.sv",
-                 "model/ring_readout.sv", "model/pintail_model.sv"]
+                 "model/readout_code.sv", "model/ring_readout.sv", "model/pintail_model.sv"]
 
 
 def vcm(netlist):

@@ -734,12 +734,12 @@ The model in Icarus is too slow for audio records
 
 Test frame one edge short
    At the edge that closes a 64-period window the step sums were cleared and that edge's advance
-   was lost, so every frame read about 4 steps in 2,000 low. The new sums now start from that
+   was lost, so every frame read about 4 steps in 2,000 low (logic bench, RTL in Icarus). The new sums now start from that
    advance (found by the logic bench's frame cases).
 
 Slow library misses the CIC's adder
    With the kit's full adders mapped, the 16-bit sum of the CIC's second integrator took 20.6 ns
-   in the slow library (1.44 V, -40 C), against 20 ns of clk_ss. The flow leaves the full-adder
+   in the slow library (1.44 V, -40 C, ``signoff sim`` of the flow bench), against 20 ns of clk_ss. The flow leaves the full-adder
    map out, so the synthesiser builds its own faster adder, and the setup slack is 8.03 ns.
 
 Strip outline fixed at one length
@@ -756,6 +756,20 @@ Shorter mismatch points
    ``signoff sim ... mismatch --samples 3``) every ring started and every curve was monotonic,
    Kvco read 10.966 to 11.033 MHz/V with sigma/mean 0.31%, and the gates sat at most 0.62 mV off
    vcm before the stimulus.
+
+Too few cycles in a DC window of the model's curve
+   The model's DC points are 1.0 us long with 0.7 us measured, and the first cut fitted each
+   window's phase line to whole-cycle times only. At fast and -full scale the slower ring runs
+   near 4 MHz, a window held two whole cycles, and the fit refused it (``signoff sim`` of the model
+   bench at fast). The line is now fitted to every step, with an offset of its own for each of
+   the 16 steps of a cycle, since they are not evenly spaced, and the lag test runs on unevenly
+   spaced synthetic steps.
+
+Model parameters looked for in the segment's folder
+   The channel bench's first model-agreement run wrote its parameter file in the bench's folder
+   and ran the model in each ramp segment's folder, where the model found none and stopped, which
+   failed the whole channel bench at tt after its segments had run. The model's runner now takes
+   the parameter file's path.
 
 Halved degeneration not caught by the SNDR row
    The planted fault halves each half's degeneration resistor. In the local ``.ci/run`` of

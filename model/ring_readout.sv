@@ -8,18 +8,7 @@ module ring_readout (
     output logic [5:0] word        // {ext_r, ext_f, g3, g2, g1, g0}
 );
 
-    // stage outputs t[7:0] at position b of the Johnson sequence
-    function automatic logic [7:0] johnson(input integer b);
-        logic [7:0] t;
-        for (int k = 0; k < 8; k++)
-            t[k] = (b < 8) ? (k < b) : (k >= b - 8);
-        return t;
-    endfunction
-
-    // the Gray encoder of the readout
-    function automatic logic [3:0] gray_of(input logic [7:0] t);
-        return {t[7], t[3], t[1] ^ t[5], t[0] ^ t[2] ^ t[4] ^ t[6]};
-    endfunction
+    import readout_code::*;
 
     function automatic integer cycles_below(input real value);
         return $rtoi($floor(value));

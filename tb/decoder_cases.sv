@@ -57,18 +57,7 @@ module decoder_cases;
         end
     endtask
     // Encoder and Gray arithmetic
-    // Stage outputs t[7:0] at position b of the Johnson sequence
-    function automatic logic [7:0] johnson(input integer b);
-        logic [7:0] t;
-        for (int k = 0; k < 8; k++)
-            t[k] = (b < 8) ? (k < b) : (k >= b - 8);
-        return t;
-    endfunction
-
-    // The Gray encoder: g3 = t7, g2 = t3, g1 = t1 ^ t5, g0 = t0 ^ t2 ^ t4 ^ t6
-    function automatic logic [3:0] gray_of(input logic [7:0] t);
-        return {t[7], t[3], t[1] ^ t[5], t[0] ^ t[2] ^ t[4] ^ t[6]};
-    endfunction
+    import readout_code::*;
 
     // The Gray-to-binary mapping the decoder is specified with
     function automatic integer binary_of(input logic [3:0] g);
