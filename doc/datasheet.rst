@@ -48,7 +48,9 @@ Pins
    * - rst_n
      - input
      - asynchronous reset, active low; clears the logic and the extension flip-flops, and while it
-       is low the input bias settles through its switches
+       is low the input bias settles through its switches. After power-up it must stay low for at
+       least 2.5 us once the supply and ibias are up. Released earlier, the gates start off vcm and
+       return to it only through the high-ohmic bias.
    * - dl_code[4:0]
      - input
      - delay-line current code, chosen in test mode

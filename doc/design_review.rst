@@ -323,3 +323,9 @@ the item stands in ``signoff/pending``.
        9.2.0 pinned; tests with their own known answers; the case count checked; the operating
        point converges by gmin stepping on the merged core.
      - ``make test``; ``noise`` bench logs
+   * - DS-1
+     - The datasheet gave no reset time. Released a few periods after power-up, the gates start
+       off vcm and HD3 fails at fast.
+     - moderate
+     - The rst_n row asks 2.5 us low after supply and ibias rise.
+     - every bench's release time
