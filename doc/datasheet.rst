@@ -38,7 +38,8 @@ Pins
      - 1.5 to 1.98 V, one supply for the analog blocks and the logic
    * - inp, inn
      - input
-     - MEMS halves, AC coupled and held at vcm by the high-ohmic bias; about 0.6 pF each (model bench, tt)
+     - MEMS halves, AC coupled and held at vcm by the high-ohmic bias; about 0.6 pF each (from the
+       divider below)
    * - ibias
      - input
      - 2 uA reference current
@@ -106,10 +107,14 @@ Operating conditions
      -
      - pF
 
-A 1 pF MEMS and about 0.6 pF of pin capacitance divide the MEMS signal by 1.54 (measured by the
-curve bench, design notes), and full scale is stated at the pins. One LSB is one ring-phase step
-(1/16 of a ring cycle) per sampling edge. A DC input at full scale gives about 127 output codes
-at the typical corner (the run of the table below).
+A 1 pF MEMS and about 0.6 pF of pin capacitance divide the MEMS signal by 1.61 / 1.58 / 1.67 (tt /
+slow / fast, from the pin levels of the channel bench on the extracted core in the local
+``.ci/run`` of 5cbde7f), and full scale is stated at the pins. The channel, curve and mismatch
+benches still scale their MEMS sources by 1.54, the divider that an earlier curve run measured on
+the core's schematic (design notes), so the channel's full-scale steps reach only 238.4 / 244.3 /
+231.1 mV peak differential at the pins in that run. One LSB is one ring-phase step (1/16 of a ring
+cycle) per sampling edge. A DC input at full scale gives about 127 output codes at the typical
+corner (the run of the table below).
 
 Performance
 -----------
@@ -152,7 +157,8 @@ slow is ss, 1.5 V, -20 C; fast is ff, 1.98 V, 85 C.
    * - Decoded counts against the transistor rings
      - within 1 LSB
      - 1.000 / 1.000 / 1.000 LSB, no cycle lost
-     - whole channel on transistors, 100 master periods
+     - whole channel on transistors, 100 master periods, steps of 92 to 98% of full scale at the
+       pins (``signoff/pending``)
    * - dout against a CIC2 of the rings' own counts
      - at most 16 codes
      - 7 / 8 / 4 codes

@@ -324,8 +324,8 @@ the item stands in ``signoff/pending``.
        point converges by gmin stepping on the merged core.
      - ``make test``; ``noise`` bench logs
    * - DS-1
-     - The datasheet gave no reset time. Released a few periods after power-up, the gates start
-       off vcm and HD3 fails at fast.
+     - The datasheet gave no reset time. An early release leaves the gates off vcm, and HD3 fails
+       at fast.
      - moderate
      - The rst_n row asks 2.5 us low after supply and ibias rise.
-     - every bench's release time
+     - each bench's 2 mV gate check

@@ -81,6 +81,13 @@ limit. Its code search chose code 9 / 10 / 8 (tt / slow / fast) with tau 17.00 /
 edges of 61.0 / 57.5 / 59.5 ns. The gates sat 0.08 / 0.89 / -0.03 mV off vcm before the stimulus.
 Ring p ran at 3.89, 5.35 and 6.80 MHz at +full scale, zero and -full scale at tt.
 
+The full-scale steps fall short of full scale at the pins. The bench scales its MEMS sources by
+1.54, the divider measured on the core's schematic (design notes), but the extracted core loads its
+pins more. In the local `.ci/run` of 5cbde7f on 2026-12-22 (extracted core) the pins reached 238.44
+/ 244.26 / 231.07 mV peak differential at tt / slow / fast, so code_agreement and missed_cycles are
+judged at 92 to 98% of the 250 mV at which the specification states them. The item is open in
+`signoff/pending`.
+
 ### Model
 
 `model/pintail_model.sv` is a real-number model of the whole channel in SystemVerilog. Each
